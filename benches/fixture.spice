@@ -8,7 +8,9 @@ Xdut vdd 0 iref sens tin test out pyro_channel
 .subckt fixture_loads vdd sens tin tdrive test out iref
 
 * REFERENCE
-Iref vdd iref 100n
+* The bench reference draws on the channel's own supply and needs about 0.2 V across it, so it
+* ramps up with the supply rather than standing at 100 nA from the first instant.
+Bref vdd iref i = 100n*tanh(max(v(vdd, iref), 0)/0.1)
 Rref vdd iref 1G      $ output resistance of the bench reference
 
 * PADS AND LOADS

@@ -190,6 +190,11 @@ def command_least(options):
     show(options.name, options.unit * min(float(np.min(pick(vectors, name, options.record).real)) for name in options.signals))
 
 
+def command_greatest(options):
+    _, vectors = read(options.record)
+    show(options.name, options.unit * max(float(np.max(pick(vectors, name, options.record).real)) for name in options.signals))
+
+
 def command_margin(options):
     voltage_frequency, voltage = read(options.voltage)
     current_frequency, current = read(options.current)
@@ -250,6 +255,13 @@ def parser():
     least.add_argument("--unit", type=float, default=1.0, help="multiplies the result")
     least.add_argument("--name", required=True)
     least.set_defaults(run=command_least)
+
+    greatest = commands.add_parser("greatest", help="highest value of several signals over the record")
+    greatest.add_argument("record")
+    greatest.add_argument("--signals", nargs="+", required=True)
+    greatest.add_argument("--unit", type=float, default=1.0, help="multiplies the result")
+    greatest.add_argument("--name", required=True)
+    greatest.set_defaults(run=command_greatest)
 
     margin = commands.add_parser("margin", help="phase margin from the two injections of one probe")
     margin.add_argument("--voltage", required=True, help="record of the voltage injection")

@@ -1,14 +1,25 @@
-Start-up from a supply ramp and from ota_out held at either rail
+Start-up from supply ramps and from ota_out held at either rail
 .include fixture.spice
 
 Vdd vdd 0 {vdd}
-Vramp vdd_ramp 0 pwl(0 0 10u {vdd})
 Vtest tdrive 0 0
 
-* SUPPLY RAMP
+* SUPPLY RAMPS
+* Each channel's reference hangs from its own ramped supply.
+Vramp vdd_ramp 0 pwl(0 0 10u {vdd})
 Isens_ramp 0 sens_ramp 0
 Itin_ramp 0 tin_ramp 0
 Xramp vdd_ramp sens_ramp tin_ramp tdrive out_ramp fixture
+
+Vramp_1m vdd_ramp_1m 0 pwl(0 0 1m {vdd})
+Isens_ramp_1m 0 sens_ramp_1m 0
+Itin_ramp_1m 0 tin_ramp_1m 0
+Xramp_1m vdd_ramp_1m sens_ramp_1m tin_ramp_1m tdrive out_ramp_1m fixture
+
+Vramp_20m vdd_ramp_20m 0 pwl(0 0 20m {vdd})
+Isens_ramp_20m 0 sens_ramp_20m 0
+Itin_ramp_20m 0 tin_ramp_20m 0
+Xramp_20m vdd_ramp_20m sens_ramp_20m tin_ramp_20m tdrive out_ramp_20m fixture
 
 * OTA OUTPUT STARTED AT EITHER RAIL
 Isens_low 0 sens_low 0
@@ -22,7 +33,7 @@ Xhigh vdd sens_high tin_high tdrive out_high fixture
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_ramp) v(out_low) v(out_high) v(xlow.xdut.ota_out) v(xlow.xdut.vcm)
+save v(out_ramp) v(out_ramp_1m) v(out_ramp_20m) v(out_low) v(out_high) v(xlow.xdut.ota_out) v(xlow.xdut.vcm)
 
 * QUIESCENT LEVEL
 * The level comes from an operating point checked for the working state, so a channel that locks
@@ -34,7 +45,8 @@ end
 let level = v(out_low)
 wrdata level.data level
 
+* Settling counts from the start of every ramp, so the 20 ms ramp's own rise is inside its figure.
 tran 50u 150m 0 100u
-wrdata startup.data v(out_ramp) v(out_low) v(out_high)
+wrdata startup.data v(out_ramp) v(out_ramp_1m) v(out_ramp_20m) v(out_low) v(out_high)
 .endc
 .end

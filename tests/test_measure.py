@@ -157,6 +157,19 @@ def test_least_takes_the_lower_signal(tmp_path, capsys, first, second):
     assert code == 0 and values["low_mv"] == pytest.approx(-20.0)
 
 
+@pytest.mark.parametrize("first, second", [(0.9, 1.3), (1.3, 0.9)])
+def test_greatest_takes_the_higher_signal(tmp_path, capsys, first, second):
+    time = np.linspace(0, 1, 11)
+    record = write(tmp_path / "g.data", ["time", "v(a)", "v(b)"], [time, first - time, second - 2 * time])
+    code, values, _ = run(["greatest", record, "--signals", "v(a)", "v(b)", "--name", "high_v"], capsys)
+    assert code == 0 and values["high_v"] == pytest.approx(1.3)
+
+
+def test_greatest_fails_on_a_missing_record(tmp_path, capsys):
+    code, values, printed = run(["greatest", tmp_path / "absent.data", "--signals", "v(out)", "--name", "high"], capsys)
+    assert code == 1 and "missing" in printed and not values
+
+
 # PHASE MARGIN
 
 def two_pole(frequency, dc_gain=1000.0, first=10.0, second=30e3):
