@@ -13,6 +13,12 @@ Xinv2_p testing normal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0
 Xsens_n sens normal ain vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58    $ 1 um long to cut off leakage
 Xsens_p sens testing ain vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* SENSOR PARK
+* In test mode the pad is tied to vss, so a sensor current of either sign flows to vss here instead of
+* charging the film past a rail and opening the sensor gate from its source side. On the return, I_B
+* recharges the film to ain's level in about 0.5 ms, and the output dips by about 0.1 V for a few ms.
+Xsens_park sens testing vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58    $ 50 nA within about 1 mV of vss, 2 pA off
+
 * TEST GATE
 Xtin_n tin testing ain vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Xtin_p tin normal ain vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
