@@ -44,6 +44,8 @@ The first planted fault swapped the controls of the test-pin gate. In normal mod
 - Cause: the fault broke the normal-mode channel that the row compares against, rather than the test-mode path that it measures.
 - Fix: the planted fault swaps the controls of the sensor gate, which opens the sensor path in normal mode, so the row reads a large mismatch.
 
+Once the sensor pad was parked at vss in test mode, the same patch joined ain to the parked pad in test mode, ain fell to vss, and the testmode bench again reported an error. The planted fault now swaps the park's control too, so the pad is parked in normal mode and joins ain in test mode. Both channels keep their working state and the row reads a mismatch of 2.8e8 % or more.
+
 ## OTA phase margin of 53 degrees with plain Miller compensation
 
 The first OTA, a lvt PMOS pair into an NMOS mirror and a 40 nA NMOS output stage, had 53 degrees of phase margin with plain Miller compensation.
@@ -57,3 +59,10 @@ A 4/16 load mirror in the OTA lowered its offset and noise but put the mirror po
 
 - Cause: the mirror's gate capacitance grows with its area while its gm is fixed by its 10 nA.
 - Fix: the load mirror is 2/16. The OTA's offset sigma rose from 1.2 mV to 1.4 mV and its noise from 9 uV to 12 uV rms over 2 Hz to 50 Hz, both inside their budgets.
+
+## Sensor pad driven past both rails in test mode
+
+With the test pin high and the tester pin open, a -50 nA double-exponential sensor pulse pulled the pad to -0.43 V at ss_cold, and the output followed the sensor by 195 mV. A +50 nA pulse drove the pad to 2.3 V to 2.5 V. The isolation bench reproduced both (shift 194.5 mV at ss_cold and 201.6 mV at ff_hot).
+
+- Cause: in test mode nothing took the sensor current, so it charged the 100 pF film until a junction conducted. Below vss the off NMOS of the sensor gate conducted from its source side into ain.
+- Fix: an NMOS switch (1/4) ties the pad to vss while testing is high. The pad now stays within about 1 mV of vss and the output shift is under 0.01 mV. On the return to normal mode I_B recharges the film to ain's level in about 0.5 ms, so the output dips by about 0.1 V for a few ms.
