@@ -11,8 +11,11 @@ Xbench vdd sens tin tdrive out fixture
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xbench.xdut.ota_out) v(xbench.xdut.vcm)
-+ v(xbench.xdut.xbody.xcell1.g) v(xbench.xdut.xbody.xcell2.g) v(xbench.xdut.xbody.xcell3.g) v(xbench.xdut.xbody.xcell4.g)
-+ v(xbench.xdut.xbody.xcell5.g) v(xbench.xdut.xbody.xcell6.g) v(xbench.xdut.xbody.xcell7.g) v(xbench.xdut.xbody.xcell8.g)
++ v(xbench.xdut.xbody.xcell1.g) v(xbench.xdut.xbody.xcell2.g) v(xbench.xdut.xbody.xcell3.g) v(xbench.xdut.xbody.xcell4.g) v(xbench.xdut.xbody.xcell5.g) v(xbench.xdut.xbody.xcell6.g) v(xbench.xdut.xbody.xcell7.g) v(xbench.xdut.xbody.xcell8.g)
++ v(xbench.xdut.xbody.xcell1.n) v(xbench.xdut.xbody.xcell2.n) v(xbench.xdut.xbody.xcell3.n) v(xbench.xdut.xbody.xcell4.n) v(xbench.xdut.xbody.xcell5.n) v(xbench.xdut.xbody.xcell6.n) v(xbench.xdut.xbody.xcell7.n) v(xbench.xdut.xbody.xcell8.n)
++ v(xbench.xdut.xbody.xcell1.y) v(xbench.xdut.xbody.xcell2.y) v(xbench.xdut.xbody.xcell3.y) v(xbench.xdut.xbody.xcell4.y) v(xbench.xdut.xbody.xcell5.y) v(xbench.xdut.xbody.xcell6.y) v(xbench.xdut.xbody.xcell7.y) v(xbench.xdut.xbody.xcell8.y)
++ v(xbench.xdut.xbody.xcell1.m) v(xbench.xdut.xbody.xcell2.m) v(xbench.xdut.xbody.xcell3.m) v(xbench.xdut.xbody.xcell4.m) v(xbench.xdut.xbody.xcell5.m) v(xbench.xdut.xbody.xcell6.m) v(xbench.xdut.xbody.xcell7.m) v(xbench.xdut.xbody.xcell8.m)
++ v(xbench.xdut.xbody.xcell1.k) v(xbench.xdut.xbody.xcell2.k) v(xbench.xdut.xbody.xcell3.k) v(xbench.xdut.xbody.xcell4.k) v(xbench.xdut.xbody.xcell5.k) v(xbench.xdut.xbody.xcell6.k) v(xbench.xdut.xbody.xcell7.k) v(xbench.xdut.xbody.xcell8.k)
 op
 if abs(v(xbench.xdut.ota_out) - v(xbench.xdut.vcm)) > 0.1
   echo "Error: the operating point is not the working state"
@@ -21,8 +24,37 @@ end
 * Two periods settle the 1.2 ms feedback pole and the start of the sine, and the last is analysed.
 tran 20u 300m 190m 50u
 
+* Source-drain voltages of the translinear loop devices, as vectors for the record
+let vsd_diode1_1 = v(xbench.xdut.xbody.xcell1.y) - v(xbench.xdut.xbody.xcell1.m)
+let vsd_diode2_1 = v(xbench.xdut.xbody.xcell1.m) - v(xbench.xdut.xbody.xcell1.n)
+let vsd_follower_1 = v(xbench.xdut.xbody.xcell1.y) - v(xbench.xdut.xbody.xcell1.k)
+let vsd_diode1_2 = v(xbench.xdut.xbody.xcell2.y) - v(xbench.xdut.xbody.xcell2.m)
+let vsd_diode2_2 = v(xbench.xdut.xbody.xcell2.m) - v(xbench.xdut.xbody.xcell2.n)
+let vsd_follower_2 = v(xbench.xdut.xbody.xcell2.y) - v(xbench.xdut.xbody.xcell2.k)
+let vsd_diode1_3 = v(xbench.xdut.xbody.xcell3.y) - v(xbench.xdut.xbody.xcell3.m)
+let vsd_diode2_3 = v(xbench.xdut.xbody.xcell3.m) - v(xbench.xdut.xbody.xcell3.n)
+let vsd_follower_3 = v(xbench.xdut.xbody.xcell3.y) - v(xbench.xdut.xbody.xcell3.k)
+let vsd_diode1_4 = v(xbench.xdut.xbody.xcell4.y) - v(xbench.xdut.xbody.xcell4.m)
+let vsd_diode2_4 = v(xbench.xdut.xbody.xcell4.m) - v(xbench.xdut.xbody.xcell4.n)
+let vsd_follower_4 = v(xbench.xdut.xbody.xcell4.y) - v(xbench.xdut.xbody.xcell4.k)
+let vsd_diode1_5 = v(xbench.xdut.xbody.xcell5.y) - v(xbench.xdut.xbody.xcell5.m)
+let vsd_diode2_5 = v(xbench.xdut.xbody.xcell5.m) - v(xbench.xdut.xbody.xcell5.n)
+let vsd_follower_5 = v(xbench.xdut.xbody.xcell5.y) - v(xbench.xdut.xbody.xcell5.k)
+let vsd_diode1_6 = v(xbench.xdut.xbody.xcell6.y) - v(xbench.xdut.xbody.xcell6.m)
+let vsd_diode2_6 = v(xbench.xdut.xbody.xcell6.m) - v(xbench.xdut.xbody.xcell6.n)
+let vsd_follower_6 = v(xbench.xdut.xbody.xcell6.y) - v(xbench.xdut.xbody.xcell6.k)
+let vsd_diode1_7 = v(xbench.xdut.xbody.xcell7.y) - v(xbench.xdut.xbody.xcell7.m)
+let vsd_diode2_7 = v(xbench.xdut.xbody.xcell7.m) - v(xbench.xdut.xbody.xcell7.n)
+let vsd_follower_7 = v(xbench.xdut.xbody.xcell7.y) - v(xbench.xdut.xbody.xcell7.k)
+let vsd_diode1_8 = v(xbench.xdut.xbody.xcell8.y) - v(xbench.xdut.xbody.xcell8.m)
+let vsd_diode2_8 = v(xbench.xdut.xbody.xcell8.m) - v(xbench.xdut.xbody.xcell8.n)
+let vsd_follower_8 = v(xbench.xdut.xbody.xcell8.y) - v(xbench.xdut.xbody.xcell8.k)
+
 wrdata thd.data v(out)
-+ v(xbench.xdut.xbody.xcell1.g) v(xbench.xdut.xbody.xcell2.g) v(xbench.xdut.xbody.xcell3.g) v(xbench.xdut.xbody.xcell4.g)
-+ v(xbench.xdut.xbody.xcell5.g) v(xbench.xdut.xbody.xcell6.g) v(xbench.xdut.xbody.xcell7.g) v(xbench.xdut.xbody.xcell8.g)
++ v(xbench.xdut.xbody.xcell1.g) v(xbench.xdut.xbody.xcell2.g) v(xbench.xdut.xbody.xcell3.g) v(xbench.xdut.xbody.xcell4.g) v(xbench.xdut.xbody.xcell5.g) v(xbench.xdut.xbody.xcell6.g) v(xbench.xdut.xbody.xcell7.g) v(xbench.xdut.xbody.xcell8.g)
++ v(xbench.xdut.xbody.xcell1.n) v(xbench.xdut.xbody.xcell2.n) v(xbench.xdut.xbody.xcell3.n) v(xbench.xdut.xbody.xcell4.n) v(xbench.xdut.xbody.xcell5.n) v(xbench.xdut.xbody.xcell6.n) v(xbench.xdut.xbody.xcell7.n) v(xbench.xdut.xbody.xcell8.n)
++ vsd_diode1_1 vsd_diode1_2 vsd_diode1_3 vsd_diode1_4 vsd_diode1_5 vsd_diode1_6 vsd_diode1_7 vsd_diode1_8
++ vsd_diode2_1 vsd_diode2_2 vsd_diode2_3 vsd_diode2_4 vsd_diode2_5 vsd_diode2_6 vsd_diode2_7 vsd_diode2_8
++ vsd_follower_1 vsd_follower_2 vsd_follower_3 vsd_follower_4 vsd_follower_5 vsd_follower_6 vsd_follower_7 vsd_follower_8
 .endc
 .end
