@@ -1,17 +1,31 @@
 .subckt pyro_bias vdd vss iref vcm vcas pbias nbias iba ibr
-* Mirrors are built from units of W = 2 um per finger, because the kit's narrow-width shift would skew
-* ratios set by width. An NMOS unit of 2/4 carries 5 nA and a PMOS unit of 2/4 carries 20 nA.
+* Every mirror is built from units of W = 2 um per finger and L = 4 um, repeated in series for area. An NMOS
+* unit of 2/4 carries 5 nA and a PMOS unit of 2/4 carries 20 nA, and a series stack copies them without
+* the length error of a single long device.
 
 * REFERENCE
-Xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=20 as=11.6 ad=11.6 ps=91.6 pd=91.6    $ 100 nA at 10 nA/sq, pin near 0.41 V
+Xref1 ref1 iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=40 as=23.2 ad=23.2 ps=183.2 pd=183.2
+Xref2 iref iref ref1 vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=40 as=23.2 ad=23.2 ps=183.2 pd=183.2
 
 * PBIAS LINE
-Xpbias_sink pbias iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32    $ 20 nA
-Xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58            $ one PMOS unit, 40 nA/sq
+Xpbias_sink1 pbias_sink1 iref vss vss sky130_fd_pr__nfet_01v8 w=38 l=4 nf=19 as=11.02 ad=11.02 ps=87.02 pd=87.02
+Xpbias_sink2 pbias_sink2 iref pbias_sink1 vss sky130_fd_pr__nfet_01v8 w=38 l=4 nf=19 as=11.02 ad=11.02 ps=87.02 pd=87.02
+Xpbias_sink3 pbias_sink3 iref pbias_sink2 vss sky130_fd_pr__nfet_01v8 w=38 l=4 nf=19 as=11.02 ad=11.02 ps=87.02 pd=87.02
+Xpbias_sink4 pbias iref pbias_sink3 vss sky130_fd_pr__nfet_01v8 w=38 l=4 nf=19 as=11.02 ad=11.02 ps=87.02 pd=87.02
+Xpbias_diode1 pbias_diode1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode2 pbias_diode2 pbias pbias_diode1 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode3 pbias_diode3 pbias pbias_diode2 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode4 pbias pbias pbias_diode3 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
 
 * NBIAS LINE
-Xnbias_source nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58           $ 20 nA
-Xnbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32     $ same density as the reference
+Xnbias_source1 nbias_source1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xnbias_source2 nbias_source2 pbias nbias_source1 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xnbias_source3 nbias_source3 pbias nbias_source2 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xnbias_source4 nbias pbias nbias_source3 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xnbias_diode1 nbias_diode1 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=16 as=9.28 ad=9.28 ps=73.28 pd=73.28
+Xnbias_diode2 nbias_diode2 nbias nbias_diode1 vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=16 as=9.28 ad=9.28 ps=73.28 pd=73.28
+Xnbias_diode3 nbias_diode3 nbias nbias_diode2 vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=16 as=9.28 ad=9.28 ps=73.28 pd=73.28
+Xnbias_diode4 nbias nbias nbias_diode3 vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=16 as=9.28 ad=9.28 ps=73.28 pd=73.28
 
 * COMMON-MODE LEVEL
 * A pfet_01v8 VSG at low density lands inside the chain's window at every corner.

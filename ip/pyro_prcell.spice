@@ -1,26 +1,47 @@
 .subckt pyro_prcell vdd vss a b pbias nbias
 
 * PATH DEVICES
-* Both path devices sit in the well of s and see the VSG of diode2, so Ix = Id (W/L)path / (W/L)diode2.
-Xpath_a a g s s sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=6 as=3.48 ad=3.48 ps=27.48 pd=27.48    $ 6/5 of diode2 for 200 MOhm at tt
+Xpath_a a g s s sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=6 as=3.48 ad=3.48 ps=27.48 pd=27.48    $ 1 nA/sq, density of diode2
 Xpath_b b g s s sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=6 as=3.48 ad=3.48 ps=27.48 pd=27.48
 
-* GATE DRIVE
-* The follower's drain is cascoded from g, so its VSD stays one diode drop and does not follow the
-* cell's common-mode level. Without it, DIBL moved Ix by 3 % per 100 mV and gave even-order distortion.
-Xfollower k s y y sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16       $ carries 2.9 nA, density of diode1
-Xcascode vss g k k sky130_fd_pr__pfet_01v8_lvt w=16 l=6 nf=8 as=4.64 ad=4.64 ps=36.64 pd=36.64     $ holds k near s
-Xdiode1 m m y y sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58                $ cancels the follower's VSG at Id = 1.8 nA
-Xdiode2 g g m m sky130_fd_pr__pfet_01v8_lvt w=10 l=6 nf=5 as=2.9 ad=2.9 ps=22.9 pd=22.9            $ W/L 1.7 keeps VSD above 2 UT at ff_hot
+* TRANSLINEAR LOOP
+* Diode1 and the follower run near 18 nA/sq, so that their VSD stays above 4 UT where the lvt
+* threshold is lowest (fs, 70 C). Diode2 stays at the path density and is kept saturated by the drain shift.
+Xfollower k s y y sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 as=1.51 ad=1.51 ps=10.98 pd=10.98    $ carries If, about Id, at the density of diode1
+Xcascode vss g k k sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=12 as=6.96 ad=6.96 ps=54.96 pd=54.96  $ holds k one diode2 drop above g
+Xdiode1 m m y y sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58          $ 100 um2 at the largest L of the lvt bins
+Xdiode2 n g m m sky130_fd_pr__pfet_01v8_lvt w=22 l=6 nf=11 as=6.38 ad=6.38 ps=50.38 pd=50.38    $ path-to-diode2 ratio sets Ix near 2.07 nA
+
+* DRAIN SHIFT OF DIODE2
+* The gate g is driven from the drain n through an lvt follower at 30 nA/sq and two lvt diodes at
+* 1 nA/sq, so n sits a PTAT step (about 6 UT) below m at every corner rather than one VSG below g.
+* The sinks on n and g then need no more headroom than the plain diode did.
+Xlift vss n x x sky130_fd_pr__pfet_01v8_lvt w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xlift_source x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ 4.5 nA
+Xdrop1 w w x x sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=10 as=5.8 ad=5.8 ps=45.8 pd=45.8
+Xdrop2 g g w w sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=10 as=5.8 ad=5.8 ps=45.8 pd=45.8
+Xgate_sink g nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 2 nA through the two diodes
+Xhold vdd n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=8 as=4.64 ad=4.64 ps=36.64 pd=36.64    $ 1 pF on n, dominant pole of the shift loop
 
 * CURRENTS FROM THE REFERENCE
-* The sink is a self-cascode, so Id holds within 0.5 % while g follows the cell's level.
-Xsource y pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58           $ 4.8 nA
-Xsink g nbias j vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=8 as=4.64 ad=4.64 ps=36.64 pd=36.64       $ wide upper half
-Xsink_foot j nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58        $ 1/8 of the upper half, j near 65 mV
+* Ix follows Id^2/If, so Id and If come from stacks of the 2/4 units of the bias lines, which hold
+* their ratio over the corners where a single long device does not.
+Xsource1 y1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16    $ six in series, 9 nA
+Xsource2 y2 pbias y1 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
+Xsource3 y3 pbias y2 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
+Xsource4 y4 pbias y3 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
+Xsource5 y5 pbias y4 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
+Xsource6 y pbias y5 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
+Xsink1 n1 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32     $ six in series, Id = 4.4 nA
+Xsink2 n2 nbias n1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xsink3 n3 nbias n2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xsink4 n4 nbias n3 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xsink5 n5 nbias n4 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xsink6 n nbias n5 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
 
 * WIRE LOADS
 Cw_s s vss 3f    $ estimate
 Cw_g g vss 3f    $ estimate
 Cw_y y vss 3f    $ estimate
+Cw_n n vss 3f    $ estimate
 .ends
