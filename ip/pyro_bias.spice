@@ -4,28 +4,28 @@
 * the length error of a single long device.
 
 * REFERENCE
-Xref1 ref1 iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=40 as=23.2 ad=23.2 ps=183.2 pd=183.2
-Xref2 iref iref ref1 vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=40 as=23.2 ad=23.2 ps=183.2 pd=183.2
+* The reference diode is also the nbias line, so the cell sinks copy it with no mirror in between. The
+* metal-1 link only keeps the two ports apart in the netlist. Its density of 12.5 nA/sq puts a 2/4 unit
+* at nbias where the former separate nbias diode put it.
+Xref1 ref1 iref vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=32 as=18.56 ad=18.56 ps=146.56 pd=146.56
+Xref2 iref iref ref1 vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=32 as=18.56 ad=18.56 ps=146.56 pd=146.56
+Rnbias iref nbias sky130_fd_pr__res_generic_m1 w=1 l=1
 
 * PBIAS LINE
-Xpbias_sink1 pbias_sink1 iref vss vss sky130_fd_pr__nfet_01v8 w=38 l=4 nf=19 as=11.02 ad=11.02 ps=87.02 pd=87.02
-Xpbias_sink2 pbias_sink2 iref pbias_sink1 vss sky130_fd_pr__nfet_01v8 w=38 l=4 nf=19 as=11.02 ad=11.02 ps=87.02 pd=87.02
-Xpbias_sink3 pbias_sink3 iref pbias_sink2 vss sky130_fd_pr__nfet_01v8 w=38 l=4 nf=19 as=11.02 ad=11.02 ps=87.02 pd=87.02
-Xpbias_sink4 pbias iref pbias_sink3 vss sky130_fd_pr__nfet_01v8 w=38 l=4 nf=19 as=11.02 ad=11.02 ps=87.02 pd=87.02
-Xpbias_diode1 pbias_diode1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
-Xpbias_diode2 pbias_diode2 pbias pbias_diode1 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
-Xpbias_diode3 pbias_diode3 pbias pbias_diode2 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
-Xpbias_diode4 pbias pbias pbias_diode3 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
-
-* NBIAS LINE
-Xnbias_source1 nbias_source1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
-Xnbias_source2 nbias_source2 pbias nbias_source1 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
-Xnbias_source3 nbias_source3 pbias nbias_source2 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
-Xnbias_source4 nbias pbias nbias_source3 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
-Xnbias_diode1 nbias_diode1 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=16 as=9.28 ad=9.28 ps=73.28 pd=73.28
-Xnbias_diode2 nbias_diode2 nbias nbias_diode1 vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=16 as=9.28 ad=9.28 ps=73.28 pd=73.28
-Xnbias_diode3 nbias_diode3 nbias nbias_diode2 vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=16 as=9.28 ad=9.28 ps=73.28 pd=73.28
-Xnbias_diode4 nbias nbias nbias_diode3 vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=16 as=9.28 ad=9.28 ps=73.28 pd=73.28
+* Two stacks of four units in the diode and four in the sink give area for matching, and the stacked
+* diode at 48 nA sets a single 2/4 copy near 20 nA.
+Xpbias_sink1 pbias_sink1 iref vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=30 as=17.4 ad=17.4 ps=137.4 pd=137.4
+Xpbias_sink2 pbias_sink2 iref pbias_sink1 vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=30 as=17.4 ad=17.4 ps=137.4 pd=137.4
+Xpbias_sink3 pbias_sink3 iref pbias_sink2 vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=30 as=17.4 ad=17.4 ps=137.4 pd=137.4
+Xpbias_sink4 pbias iref pbias_sink3 vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=30 as=17.4 ad=17.4 ps=137.4 pd=137.4
+Xpbias_diode_a1 pbias_diode_a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode_a2 pbias_diode_a2 pbias pbias_diode_a1 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode_a3 pbias_diode_a3 pbias pbias_diode_a2 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode_a4 pbias pbias pbias_diode_a3 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode_b1 pbias_diode_b1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode_b2 pbias_diode_b2 pbias pbias_diode_b1 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode_b3 pbias_diode_b3 pbias pbias_diode_b2 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode_b4 pbias pbias pbias_diode_b3 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
 
 * COMMON-MODE LEVEL
 * A pfet_01v8 VSG at low density lands inside the chain's window at every corner.

@@ -7,13 +7,13 @@ Xpath_b b g s s sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=6 as=3.48 ad=3.48 ps=27.
 * TRANSLINEAR LOOP
 * Diode1 and the follower run near 18 nA/sq, so that their VSD stays above 4 UT where the lvt
 * threshold is lowest (fs, 70 C). Diode2 stays at the path density and is kept saturated by the drain shift.
-Xfollower k s y y sky130_fd_pr__pfet_01v8_lvt w=5.2 l=20 as=1.51 ad=1.51 ps=10.98 pd=10.98    $ carries If, about Id, at the density of diode1
+Xfollower k s y y sky130_fd_pr__pfet_01v8_lvt w=4.8 l=20 as=1.39 ad=1.39 ps=10.18 pd=10.18    $ carries If, about Id, at the density of diode1
 Xcascode vss g k k sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=12 as=6.96 ad=6.96 ps=54.96 pd=54.96  $ holds k one diode2 drop above g
 Xdiode1 m m y y sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58          $ 100 um2 at the largest L of the lvt bins
-Xdiode2 n g m m sky130_fd_pr__pfet_01v8_lvt w=22 l=6 nf=11 as=6.38 ad=6.38 ps=50.38 pd=50.38    $ path-to-diode2 ratio sets Ix near 2.07 nA
+Xdiode2 n g m m sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=12 as=6.96 ad=6.96 ps=54.96 pd=54.96    $ path-to-diode2 ratio sets Ix near 2.07 nA
 
 * DRAIN SHIFT OF DIODE2
-* The gate g is driven from the drain n through an lvt follower at 30 nA/sq and two lvt diodes at
+* The gate g is driven from the drain n through an lvt follower at 25 nA/sq and two lvt diodes at
 * 1 nA/sq, so n sits a PTAT step (about 6 UT) below m at every corner rather than one VSG below g.
 * The sinks on n and g then need no more headroom than the plain diode did.
 Xlift vss n x x sky130_fd_pr__pfet_01v8_lvt w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -32,7 +32,7 @@ Xsource3 y3 pbias y2 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps
 Xsource4 y4 pbias y3 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
 Xsource5 y5 pbias y4 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
 Xsource6 y pbias y5 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
-Xsink1 n1 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32     $ six in series, Id = 4.4 nA
+Xsink1 n1 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32     $ six in series, Id = 4.5 nA
 Xsink2 n2 nbias n1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
 Xsink3 n3 nbias n2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
 Xsink4 n4 nbias n3 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
