@@ -52,7 +52,6 @@ let vsd_follower_8 = v(xbench.xdut.xbody.xcell8.y) - v(xbench.xdut.xbody.xcell8.
 
 wrdata thd.data v(out)
 + v(xbench.xdut.xbody.xcell1.g) v(xbench.xdut.xbody.xcell2.g) v(xbench.xdut.xbody.xcell3.g) v(xbench.xdut.xbody.xcell4.g) v(xbench.xdut.xbody.xcell5.g) v(xbench.xdut.xbody.xcell6.g) v(xbench.xdut.xbody.xcell7.g) v(xbench.xdut.xbody.xcell8.g)
-+ v(xbench.xdut.xbody.xcell1.n) v(xbench.xdut.xbody.xcell2.n) v(xbench.xdut.xbody.xcell3.n) v(xbench.xdut.xbody.xcell4.n) v(xbench.xdut.xbody.xcell5.n) v(xbench.xdut.xbody.xcell6.n) v(xbench.xdut.xbody.xcell7.n) v(xbench.xdut.xbody.xcell8.n)
 + vsd_diode1_1 vsd_diode1_2 vsd_diode1_3 vsd_diode1_4 vsd_diode1_5 vsd_diode1_6 vsd_diode1_7 vsd_diode1_8
 + vsd_diode2_1 vsd_diode2_2 vsd_diode2_3 vsd_diode2_4 vsd_diode2_5 vsd_diode2_6 vsd_diode2_7 vsd_diode2_8
 + vsd_follower_1 vsd_follower_2 vsd_follower_3 vsd_follower_4 vsd_follower_5 vsd_follower_6 vsd_follower_7 vsd_follower_8
