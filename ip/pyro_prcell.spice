@@ -5,23 +5,24 @@ Xpath_a a g s s sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=6 as=3.48 ad=3.48 ps=27.
 Xpath_b b g s s sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=6 as=3.48 ad=3.48 ps=27.48 pd=27.48
 
 * TRANSLINEAR LOOP
-* Diode1 and the follower run near 18 nA/sq, so that their VSD stays above 4 UT where the lvt
+* Diode1 and the follower run near 14 nA/sq, so that their VSD stays above 4 UT where the lvt
 * threshold is lowest (fs, 70 C). Diode2 stays at the path density and is kept saturated by the drain shift.
-Xfollower k s y y sky130_fd_pr__pfet_01v8_lvt w=4.8 l=20 as=1.39 ad=1.39 ps=10.18 pd=10.18    $ carries If, about Id, at the density of diode1
+Xfollower k s y y sky130_fd_pr__pfet_01v8_lvt w=6.25 l=20 as=1.81 ad=1.81 ps=13.08 pd=13.08    $ carries If, about Id, at the density of diode1
 Xcascode vss g k k sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=12 as=6.96 ad=6.96 ps=54.96 pd=54.96  $ holds k one diode2 drop above g
-Xdiode1 m m y y sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58          $ 100 um2 at the largest L of the lvt bins
+Xdiode1 m m y y sky130_fd_pr__pfet_01v8_lvt w=6.5 l=20 as=1.89 ad=1.89 ps=13.58 pd=13.58       $ 130 um2 at the longest lvt bin
 Xdiode2 n g m m sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=12 as=6.96 ad=6.96 ps=54.96 pd=54.96    $ path-to-diode2 ratio sets Ix near 2.07 nA
 
 * DRAIN SHIFT OF DIODE2
-* The gate g is driven from the drain n through an lvt follower at 25 nA/sq and two lvt diodes at
+* The gate g is driven from the drain n through an lvt follower at 50 nA/sq and two lvt diodes at
 * 1 nA/sq, so n sits a PTAT step (about 6 UT) below m at every corner rather than one VSG below g.
 * The sinks on n and g then need no more headroom than the plain diode did.
-Xlift vss n x x sky130_fd_pr__pfet_01v8_lvt w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xlift1 lift n x x sky130_fd_pr__pfet_01v8_lvt w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ two in series, 50 nA/sq
+Xlift2 vss n lift x sky130_fd_pr__pfet_01v8_lvt w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xlift_source x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ 4.5 nA
 Xdrop1 w w x x sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=10 as=5.8 ad=5.8 ps=45.8 pd=45.8
 Xdrop2 g g w w sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=10 as=5.8 ad=5.8 ps=45.8 pd=45.8
 Xgate_sink g nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 2 nA through the two diodes
-Xhold vdd n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=8 as=4.64 ad=4.64 ps=36.64 pd=36.64    $ 1 pF on n, dominant pole of the shift loop
+Xhold vdd n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=16 as=9.28 ad=9.28 ps=73.28 pd=73.28  $ 2 pF on n, dominant pole of the shift loop
 
 * CURRENTS FROM THE REFERENCE
 * Ix follows Id^2/If, so Id and If come from stacks of the 2/4 units of the bias lines, which hold
