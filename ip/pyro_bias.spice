@@ -1,7 +1,7 @@
 .subckt pyro_bias vdd vss iref vcm vcas pbias nbias iba ibr
-* Every mirror is built from units of W = 2 um per finger and L = 4 um, repeated in series for area. An NMOS
-* unit of 2/4 carries 5 nA and a PMOS unit of 2/4 carries 20 nA, and a series stack copies them without
-* the length error of a single long device.
+* Mirrors are built from units of W = 2 um per finger and L = 4 um, stacked in series for area, because a
+* single long or narrow device moves the ratio over the corners. A PMOS unit of 2/4 at pbias carries 20 nA
+* and an NMOS unit of 2/4 at nbias about 6 nA.
 
 * REFERENCE
 * The reference diode is also the nbias line, so the cell sinks copy it with no mirror in between. The

@@ -14,7 +14,7 @@ Xdiode2 n g m m sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=12 as=6.96 ad=6.96 ps=54
 
 * DRAIN SHIFT OF DIODE2
 * The gate g is driven from the drain n through an lvt follower at 50 nA/sq and two lvt diodes at
-* 1 nA/sq, so n sits a PTAT step (about 6 UT) below m at every corner rather than one VSG below g.
+* 1 nA/sq, so n sits a PTAT step (6 to 8 UT) below m at every corner rather than one VSG below g.
 * The sinks on n and g then need no more headroom than the plain diode did.
 Xlift1 lift n x x sky130_fd_pr__pfet_01v8_lvt w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ two in series, 50 nA/sq
 Xlift2 vss n lift x sky130_fd_pr__pfet_01v8_lvt w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
