@@ -1,17 +1,31 @@
 .subckt pyro_bias vdd vss iref vcm vcas pbias nbias iba ibr
-* Mirrors are built from units of W = 2 um per finger, because the kit's narrow-width shift would skew
-* ratios set by width. An NMOS unit of 2/4 carries 5 nA and a PMOS unit of 2/4 carries 20 nA.
+* Mirrors are built from units of W = 2 um per finger and L = 4 um, stacked in series for area, because a
+* single long or narrow device moves the ratio over the corners. A PMOS unit of 2/4 at pbias carries 20 nA
+* and an NMOS unit of 2/4 at nbias about 6 nA.
 
 * REFERENCE
-Xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=20 as=11.6 ad=11.6 ps=91.6 pd=91.6    $ 100 nA at 10 nA/sq, pin near 0.41 V
+* The reference diode is also the nbias line, so the cell sinks copy it with no mirror in between. The
+* metal-1 link only keeps the two ports apart in the netlist. Its density of 12.5 nA/sq puts a 2/4 unit
+* at nbias where the former separate nbias diode put it.
+Xref1 ref1 iref vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=32 as=18.56 ad=18.56 ps=146.56 pd=146.56
+Xref2 iref iref ref1 vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=32 as=18.56 ad=18.56 ps=146.56 pd=146.56
+Rnbias iref nbias sky130_fd_pr__res_generic_m1 w=1 l=1
 
 * PBIAS LINE
-Xpbias_sink pbias iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32    $ 20 nA
-Xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58            $ one PMOS unit, 40 nA/sq
-
-* NBIAS LINE
-Xnbias_source nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58           $ 20 nA
-Xnbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32     $ same density as the reference
+* Two stacks of four units in the diode and four in the sink give area for matching, and the stacked
+* diode at 48 nA sets a single 2/4 copy near 20 nA.
+Xpbias_sink1 pbias_sink1 iref vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=30 as=17.4 ad=17.4 ps=137.4 pd=137.4
+Xpbias_sink2 pbias_sink2 iref pbias_sink1 vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=30 as=17.4 ad=17.4 ps=137.4 pd=137.4
+Xpbias_sink3 pbias_sink3 iref pbias_sink2 vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=30 as=17.4 ad=17.4 ps=137.4 pd=137.4
+Xpbias_sink4 pbias iref pbias_sink3 vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=30 as=17.4 ad=17.4 ps=137.4 pd=137.4
+Xpbias_diode_a1 pbias_diode_a1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode_a2 pbias_diode_a2 pbias pbias_diode_a1 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode_a3 pbias_diode_a3 pbias pbias_diode_a2 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode_a4 pbias pbias pbias_diode_a3 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode_b1 pbias_diode_b1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode_b2 pbias_diode_b2 pbias pbias_diode_b1 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode_b3 pbias_diode_b3 pbias pbias_diode_b2 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+Xpbias_diode_b4 pbias pbias pbias_diode_b3 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
 
 * COMMON-MODE LEVEL
 * A pfet_01v8 VSG at low density lands inside the chain's window at every corner.
