@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/pyro.toml
 PULSE_RUN := build/signoff/pyro.sim.pulse/spec/pulse/tt
-CROSSING_BENCHES := ac thd pulse stability startup isolation overload noise
+CROSSING_BENCHES := ac thd pulse stability startup isolation overload noise cellstep
 
 .PHONY: sim test pytest venv crossings gmid clean
 
@@ -33,7 +33,7 @@ test: pytest
 
 # Shortest benches once at every crossing of the ranges, outside CI.
 crossings: venv
-	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --out build/crossings -j 4 \
+	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --out build/crossings --samples 0 -j $$(nproc) \
 	  --corner $$($(PYTHON) tools/crossings.py corners signoff/crossings.toml) > build/crossings.log 2>&1; cat build/crossings.log
 	$(PYTHON) tools/crossings.py table build/crossings.log signoff/crossings.toml \
 	  --command "make crossings" > doc/crossings.md

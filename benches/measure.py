@@ -185,14 +185,10 @@ def command_deviation(options):
     show(options.name, 1000 * max(values))
 
 
-def command_least(options):
+def command_extreme(options):
     _, vectors = read(options.record)
-    show(options.name, options.unit * min(float(np.min(pick(vectors, name, options.record).real)) for name in options.signals))
-
-
-def command_greatest(options):
-    _, vectors = read(options.record)
-    show(options.name, options.unit * max(float(np.max(pick(vectors, name, options.record).real)) for name in options.signals))
+    show(options.name, options.unit * options.extreme(float(options.extreme(pick(vectors, name, options.record).real))
+                                                      for name in options.signals))
 
 
 def command_margin(options):
@@ -249,19 +245,13 @@ def parser():
     away.add_argument("--name", required=True)
     away.set_defaults(run=command_deviation)
 
-    least = commands.add_parser("least", help="lowest value of several signals over the record")
-    least.add_argument("record")
-    least.add_argument("--signals", nargs="+", required=True)
-    least.add_argument("--unit", type=float, default=1.0, help="multiplies the result")
-    least.add_argument("--name", required=True)
-    least.set_defaults(run=command_least)
-
-    greatest = commands.add_parser("greatest", help="highest value of several signals over the record")
-    greatest.add_argument("record")
-    greatest.add_argument("--signals", nargs="+", required=True)
-    greatest.add_argument("--unit", type=float, default=1.0, help="multiplies the result")
-    greatest.add_argument("--name", required=True)
-    greatest.set_defaults(run=command_greatest)
+    for name, extreme, words in (("least", min, "lowest"), ("greatest", max, "highest")):
+        extremes = commands.add_parser(name, help=f"{words} value of several signals over the record")
+        extremes.add_argument("record")
+        extremes.add_argument("--signals", nargs="+", required=True)
+        extremes.add_argument("--unit", type=float, default=1.0, help="multiplies the result")
+        extremes.add_argument("--name", required=True)
+        extremes.set_defaults(run=command_extreme, extreme=extreme)
 
     margin = commands.add_parser("margin", help="phase margin from the two injections of one probe")
     margin.add_argument("--voltage", required=True, help="record of the voltage injection")

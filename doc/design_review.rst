@@ -3,13 +3,15 @@ Design review
 
 The plan was reviewed before any circuit work by reviewers who read only the specification, the locked
 rows and the plan, and who worked cases by hand from the PDK's model cards. A second reading of the plan
-later added case R2-1. Each finding below is a case that failed against the plan as first written. The
+later added case R2-1. The first transistor channel was then reviewed at the crossings of the
+specification's ranges, in mismatch and across a mode change, which added cases R3-1 to R3-6. Each finding below is a case that failed against the plan as first written. The
 last column names the bench and figure, or the recorded run, that covers it now. Severity S means a
 binding row fails or the circuit does not work as planned, and M means margin is gone, a row can pass
 vacuously, or silicon carries a risk that no bench sees.
 
 Figures come from the transistor schematics. "signoff run" is ``signoff run signoff/pyro.toml`` and
-"sim" is ``signoff sim signoff/pyro.toml``.
+"sim" is ``signoff sim signoff/pyro.toml``. Figures in rows DR1 to R2-1 are those of the first cut, before
+the repairs of R3-1 to R3-3 changed the cell, the bias lines and the test mux.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +108,67 @@ Figures come from the transistor schematics. "signoff run" is ``signoff run sign
        working state. A run that ends more than 10 mV from it reads 150 ms.
      - startup bench; tests/test_measure.py feeds the settling measurement a run that ends 0.3 V
        from the level and expects 150 ms.
+   * - R3-1
+     - At fs, 1.98 V, 70 C the ac bench read 2.506 MOhm, 0.2 % above the floor. There diode2 of the
+       cell, being diode-connected, had a VSD equal to its VSG of 29 mV, under the 4 UT that
+       saturation needs, and the follower's VSG exceeded diode1's by 10 mV. Both raised Ix.
+     - S
+     - Diode2's drain is a node of its own (n) with the cell's sink on it, and its gate is driven from n
+       through two lvt followers and two lvt diodes, so n sits a step of 6 to 8 UT below diode2's source
+       at every corner while the path devices keep their low density. Diode1 and the follower run at
+       the same density of about 14 nA a square. A 2 pF lvt MOS capacitor on n sets the dominant pole
+       of that local loop.
+     - Project row loop_saturation on the thd bench's d2_vsd_mv (least VSD of diode1, diode2 and the
+       follower over the eight cells and a full-scale sine, at least 118 mV): 147.9 mV at fs_hot, the
+       worst corner (signoff run). Project row shift_loop_overshoot on the cellstep bench (at most 20 %).
+       fs_hot and ss_hot are corners of signoff/pyro.toml. The crossings run (doc/crossings.md) gives
+       the transimpedance at every crossing.
+   * - R3-2
+     - With 30 fixed-seed samples the 10 Hz transimpedance spread from 3.23 to 5.55 MOhm at tt (sigma
+       13 %), and one sample at ss, 1.62 V, 70 C read 6.89 MOhm and 11.8 % THD. The bias block alone
+       gave 10.8 % of sigma, because nbias was made through a single 2/4 PMOS copy in weak
+       inversion, and every cell's sink copied it.
+     - S
+     - The cells' sinks copy the reference diode itself (nbias is tied to iref in the bias block through
+       a metal-1 link), and the pbias line has four times the area. The cell's source and sink are
+       stacks of six L = 4 units, because Ix follows Id squared over If in the loop, and single long
+       devices let that ratio drift by 5 % over process.
+     - Project rows transimpedance_mismatch and thd_mismatch hold every one of 30 samples at all five
+       corners: 3.37 to 4.49 MOhm and at most 3.63 % (ff_hot sample 6), which keeps 27 % of margin
+       against 5 %. Project row transimpedance_spread (sigma over mean at tt, at most 0.04): 0.0246
+       (signoff run). Offset row: 33.6 mV at worst (signoff run). doc/mismatch.md has the records.
+   * - R3-3
+     - Test pin high with the tester pin open: a -50 nA sensor pulse pulled the pad to -0.43 V, the off
+       sensor gate conducted, and the output followed the sensor by 195 mV at ss_cold. A +50 nA pulse
+       drove the pad to 2.3 V to 2.5 V.
+     - S
+     - An NMOS switch (1/4) parks the sensor pad at vss while testing is high. On the return the
+       film recharges to ain's level in about 0.5 ms, and the output dips by about 0.1 V for a few
+       ms. The planted test-mux fault now swaps the park's control with the sensor gate's.
+     - isolation bench at every corner, project rows isolation_shift (at most 2 mV): 0.0065 mV at
+       worst; isolation_pad_low (at least -0.1 V): -1.1 mV; isolation_pad_high (at most 0.1 V above
+       vdd): 1.16 V below vdd; isolation_return (at most 20 mV): 1.70 mV (signoff run).
+   * - R3-4
+     - .ci/run stopped where python3 was the distribution's own, because pip refused to install
+       into it.
+     - M
+     - The Makefile builds a virtual environment under build/ from requirements.txt, and every
+       bench's post command runs its Python. .ci/run installs python3-venv where ensurepip is
+       missing.
+     - .ci/run on a clean clone; ``make pytest`` from a clean clone with only the distribution's
+       Python 3.13 on PATH.
+   * - R3-5
+     - The start-up bench's reference was an ideal 100 nA source, already on at 0 V of supply, and only
+       a 10 us ramp was run.
+     - M
+     - The bench reference draws on the channel's own supply and needs about 0.2 V across it, with its
+       1 GOhm output resistance. The start-up bench adds supply ramps of 1 ms and 20 ms, each with its
+       reference on the ramped supply, and counts settling from the start of each ramp.
+     - startup bench: 16.7 ms at worst (ss_cold), against 50 ms (signoff run).
+   * - R3-6
+     - signoff/pending listed out_level, the plan's 0.9 V, which is no limit of the specification.
+     - M
+     - The row is gone. The thd bench prints the least and greatest output over the full-scale sine
+       (out_min_v, out_max_v) at every corner, and the README gives the quiescent level at each
+       corner.
+     - thd bench figures at every corner, and the crossings run (doc/crossings.md).

@@ -66,3 +66,51 @@ With the test pin high and the tester pin open, a -50 nA double-exponential sens
 
 - Cause: in test mode nothing took the sensor current, so it charged the 100 pF film until a junction conducted. Below vss the off NMOS of the sensor gate conducted from its source side into ain.
 - Fix: an NMOS switch (1/4) ties the pad to vss while testing is high. The pad now stays within about 1 mV of vss and the output shift is under 0.01 mV. On the return to normal mode I_B recharges the film to ain's level in about 0.5 ms, so the output dips by about 0.1 V for a few ms.
+
+## Pseudo-resistor at 2.5 MOhm gain at fs, 1.98 V, 70 C
+
+The ac bench read 2.506 MOhm at fs, 1.98 V, 70 C, against 3.9 MOhm at tt, while ss at 1.62 V and 70 C read 5.06 MOhm.
+
+- Cause: the lvt PMOS is at its fastest there, and at the cell's density of about 1 nA a square its VSG falls to 29 mV. Diode2, being diode-connected, then had a VSD of 29 mV and was not saturated, so it needed more VSG for its current and the path devices, seeing that VSG, carried more. The follower, with its drain cascoded from g, was short of VSD as well.
+- Fix: diode2's drain is its own node with the sink on it, and a chain of two lvt followers and two lvt diodes drives its gate from that node, so the drain sits 6 to 8 UT below the source at every corner. Diode1 and the follower moved to about 14 nA a square at equal density. The least VSD in the loop is now 148 mV at fs_hot.
+
+## First drain shift left diode2 in triode
+
+The first drain-shift chain went up through a pfet_01v8 follower and down through an lvt diode and an NMOS diode. Diode2's VSD came out at only 10 mV to 26 mV.
+
+- Cause: the NMOS diode's source sat at 0.35 V to 0.55 V, so body effect added about 100 mV to its VGS and the shift fell about 150 mV short. At slow and cold corners the follower's output also rose to within 40 mV of vdd.
+- Fix: an all-lvt chain, whose shift is a difference of lvt VSGs at two densities, a step proportional to temperature that tracks the lvt threshold.
+
+## Drain-shift loop peaking
+
+With 1 pF on the sink node n, a current injected at n gave 2.8 dB of peaking on g and 3.9 dB on n, about 45 degrees of margin. The second pole is the path devices' gate capacitance against the 2 nA through the two diodes.
+
+- Fix: 2 pF of lvt MOS capacitance on n, so n is the dominant pole. Peaking is 1.2 dB or less at tt, ff_hot and the fast and slow hot and cold crossings, and the cellstep bench reads an overshoot of about 2 % at tt. With the capacitor cut to a minimum device the same bench reads 72 % to 84 %.
+
+## Mirror errors amplified in Ix
+
+With the source and sink of each cell as single long devices (a 4/20 source copying the 2/4 pbias unit, sinks of L = 10 to 16 copying L = 4 diodes), the transimpedance moved from 2.6 to 5.9 MOhm over process and temperature, and cold corners read above tt.
+
+- Cause: the loop sets Ix proportional to Id squared over If, the follower's current, so a ratio error between source and sink appears about three times over in Ix. A single long device copying a short unit shifts with process because its threshold depends on length.
+- Fix: source and sink are stacks of six L = 4 units, which hold the ratio of the bias lines' own units.
+
+## Stacked bias diodes cut single-unit copies by 17 %
+
+Stacking the pbias diode for area lowered I_B from 80 nA to 66 nA and the OTA tail from 20 nA to 17 nA.
+
+- Cause: a stack of units needs more gate voltage for the same current than one unit, so a single 2/4 copy at pbias carried less.
+- Fix: more current in the pbias line (about 48 nA through two parallel stacks), so a single 2/4 copy carries about 20 nA again. I_B is 78.7 nA at tt.
+
+## Common nbias error of 4.9 % sigma
+
+With the bias lines stacked for area but nbias still made through a PMOS copy of pbias, the transimpedance spread was 4.9 % sigma at tt, 4.0 % of it from the bias block.
+
+- Cause: every cell's sink copied the same nbias, whose error the chain cannot average, and the Id squared law amplifies it.
+- Fix: the cells' sinks copy the reference diode itself. nbias is joined to iref inside the bias block by a metal-1 link, and the pbias diode's area was doubled. The spread is 2.5 % sigma at tt.
+
+## Node names in ngspice loops
+
+A `foreach` loop over cell numbers in the thd deck built names such as `xcell$cell.y`, and the vectors never existed.
+
+- Cause: ngspice read `$cell.y` as a variable named `cell.y`, and does not expand `${cell}` inside `v()`.
+- Fix: explicit `let` lines for each cell. A loop over whole node names, as in the cellstep bench, does expand.
