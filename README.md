@@ -1,6 +1,6 @@
 # hub-pyro-readout
 
-A micropower readout channel for a PVDF pyroelectric film, as hard IP for a SKY130 lab-on-a-chip. The channel turns the film's current into a voltage for a downstream ADC with a transimpedance of 4 MOhm, flat from 2 Hz to 50 Hz, at 0.46 uA from 1.8 V. It works from 1.62 V to 1.98 V and from 0 C to 70 C, and a pin-selected test mode lets a production tester force a current in place of the sensor.
+A micropower readout channel for a PVDF pyroelectric film, as hard IP for a SKY130 lab-on-a-chip. The channel turns the film's current into a voltage for a downstream ADC with a transimpedance of 4 MOhm, flat from 2 Hz to 50 Hz, at 0.51 uA from 1.8 V. It works from 1.62 V to 1.98 V and from 0 C to 70 C, and a pin-selected test mode lets a production tester force a current in place of the sensor.
 
 The sensor current is attenuated 50:1 in a wide-swing cascode mirror, and a matched replica leg removes the attenuated input bias. A two-stage OTA integrates the small current into a 6 pF MIM capacitor in parallel with a pseudo-resistor of eight series cells, about 200 MOhm in all, and a PMOS source follower drives the 10 pF ADC load. Every current comes from one 100 nA reference.
 
@@ -15,40 +15,50 @@ The sensor current is attenuated 50:1 in a wide-swing cascode mirror, and a matc
 
 ## Results
 
-All figures are from the transistor schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. Every figure comes from `signoff run signoff/pyro.toml` (the run of `make test`) on the committed sources, except where the table names a `signoff sim` command.
+All figures are from the transistor schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. Every figure comes from `signoff run signoff/pyro.toml` (the run of `make test`) on the committed sources, except where a note names a `signoff sim` command. The corners are the locked tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), and two crossings that came near a limit in the first cut, fs_hot (fs, 1.98 V, 70 C) and ss_hot (ss, 1.62 V, 70 C), both with passives low.
 
-| figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| transimpedance at 10 Hz (MOhm) | 2.5 to 6.5 | 3.92 | 3.61 | 3.92 |
-| departure over 2 Hz to 50 Hz (dB) | at most 3 | 0.54 | 0.63 | 0.40 |
-| THD at 50 nA peak, 10 Hz (%) | at most 5 | 1.75 | 1.73 | 1.37 |
-| input noise, 2 Hz to 50 Hz (pA rms, from .noise) | at most 60 | 32.0 | 32.4 | 31.4 |
-| output offset, worst of 30 samples (mV) | at most 60 | 45.8 | 45.5 | 42.3 |
-| test-mode transimpedance against sensor path (%) | at most 3 | 0.0005 | 0.0004 | 0.0006 |
-| supply current with the reference (uA) | at most 1.1 at tt (stretch 0.6) | 0.46 | 0.45 ¹ | 0.48 ¹ |
-| 2 nA pulse, peak output over peak current (MOhm) | 3.4 to 4.6 at tt | 3.92 | | |
-| 50 nA pulse, peak output over peak current (MOhm) | 2.5 to 6.5 | 4.19 | 3.86 | 4.12 |
-| phase margin at unity feedback (deg) | at least 45 | 72.9 | 78.2 | 65.4 |
-| phase margin of the transimpedance loop (deg) | at least 45 | 73.9 | 79.0 | 66.9 |
-| start-up to within 10 mV (ms) | at most 50 | 3.0 | 3.7 | 2.6 |
-| overload recovery, 20 ms after 200 nA (mV, stretch) | at most 20 | 0.06 | 0.08 | 0.04 |
-| least input level in a -200 nA overload (V) | at least -0.1 | -0.021 | -0.023 | -0.023 |
-| quiescent output level (V) ² | | 0.95 | 1.16 | 0.68 |
-| model against transistors (%) | at most 5 | not built | | |
+| figure | limit | tt | ss_cold | ff_hot | fs_hot | ss_hot |
+|---|---|---|---|---|---|---|
+| transimpedance at 10 Hz (MOhm) | 2.5 to 6.5 | 3.91 | 3.57 | 4.32 | 4.28 | 4.10 |
+| departure over 2 Hz to 50 Hz (dB) | at most 3 | 0.54 | 0.62 | 0.48 | 0.58 | 0.50 |
+| THD at 50 nA peak, 10 Hz (%) | at most 5 | 1.90 | 1.82 | 2.01 | 1.87 | 1.76 |
+| input noise, 2 Hz to 50 Hz (pA rms, from .noise) | at most 60 | 29.1 | 29.9 | 28.4 | 29.0 | 28.6 |
+| output offset, worst of 30 samples (mV) | at most 60 | 33.0 | 32.1 | 33.6 | | |
+| test-mode transimpedance against sensor path (%) | at most 3 | 0.0006 | 0.0005 | 0.0007 | 0.0007 | 0.0008 |
+| supply current with the reference (uA) | at most 1.1 at tt (stretch 0.6) | 0.51 | 0.50 ¹ | 0.53 ¹ | 0.53 ¹ | 0.51 ¹ |
+| 2 nA pulse, peak output over peak current (MOhm) | 3.4 to 4.6 at tt | 3.91 | | | | |
+| 50 nA pulse, peak output over peak current (MOhm) | 2.5 to 6.5 | 4.14 | 3.78 | 4.54 | 4.50 | 4.29 |
+| phase margin at unity feedback (deg) | at least 45 | 72.1 | 77.6 | 65.4 | 65.4 | 63.5 |
+| phase margin of the transimpedance loop (deg) | at least 45 | 74.5 | 79.7 | 68.2 | 68.3 | 66.4 |
+| start-up to within 10 mV, worst of five starts (ms) | at most 50 | 13.2 | 16.7 | 11.4 | 11.7 | 13.7 |
+| overload recovery, 20 ms after 200 nA (mV, stretch) | at most 20 | 0.060 | 0.069 | 0.044 | 0.044 | 0.051 |
+| least input level in a -200 nA overload (V) | at least -0.1 | -0.021 | -0.019 | -0.025 | -0.025 | -0.026 |
+| transimpedance in 30 mismatch samples (MOhm) | 2.5 to 6.5 | 3.71 to 4.10 | 3.37 to 3.75 | 4.11 to 4.49 | 4.07 to 4.45 | 3.90 to 4.27 |
+| transimpedance spread, sigma over mean | at most 0.04 | 0.025 | | | | |
+| THD in 30 mismatch samples, worst (%) | at most 5 | 3.21 | 3.15 | 3.63 | 3.18 | 3.04 |
+| least VSD in the cells' translinear loops (mV) | at least 118 | 203 | 192 | 209 | 148 | 238 |
+| step overshoot of the cells' drain-shift loop (%) | at most 20 | 1.9 | 1.9 | 1.4 | 0.4 | 2.6 |
+| output shift from a 50 nA sensor pulse in test mode (mV) | at most 2 | 0.00001 | 0.0007 | 0.0065 | 0.0052 | 0.0021 |
+| sensor pad, least level through test mode (mV) | at least -100 | -0.8 | -0.9 | -0.8 | -0.9 | -1.1 |
+| sensor pad, greatest level above vdd (V) | at most 0.1 | -1.38 | -1.16 | -1.62 | -1.58 | -1.23 |
+| output 20 ms after the return from test mode (mV) | at most 20 | 1.56 | 1.44 | 1.70 | 1.69 | 1.62 |
+| quiescent output level (V) ² | | 0.943 | 1.154 | 0.668 | 0.582 | 0.854 |
+| model against transistors (%) | at most 5 | not built | | | | |
 
-¹ `signoff sim signoff/pyro.toml supply --corner ss_cold,ff_hot`; the row holds at tt only.
-² mismatch-free level printed by the offset bench in the same `signoff run`.
+¹ `signoff sim signoff/pyro.toml supply --corner ss_cold,ff_hot,fs_hot,ss_hot`; the row holds at tt only.
+² mismatch-free level, `signoff sim signoff/pyro.toml offset --samples 0 --corner tt,ss_cold,ff_hot,fs_hot,ss_hot`.
 
-The offset row runs 30 fixed-seed mismatch samples at each corner. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+The offset row runs 30 fixed-seed mismatch samples at the three locked corners, and the gain and THD rows run 30 at every corner. The thd bench also prints the least and greatest output over the full-scale sine (`out_min_v`, `out_max_v`), so the swing's room to both rails is shown at every corner. doc/crossings.md gives the shortest benches at every crossing of the ranges, and doc/mismatch.md the mismatch records. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 ## Use
 
-Two commands serve the project:
+Three commands serve the project:
 
 - `make sim` runs the main job, the pulse bench at the typical corner, prints its figures and writes `doc/img/pulse.png`.
 - `make test` runs the project's own tests, then `signoff run signoff/pyro.toml`, prints `signoff/pending` and ends on signoff's verdict.
+- `make crossings`, outside CI, runs the shortest benches once at every crossing of process, supply and temperature from `signoff/crossings.toml`, and writes `doc/crossings.md`. It takes about 15 minutes on 8 cores.
 
-`.ci/run` installs the Python packages pinned in `requirements.txt`, adds the pinned numpy to the Python under /opt/eda that signoff runs in, and calls `make test`.
+The Makefile keeps the project's Python packages (pinned in `requirements.txt`) in a virtual environment under `build/venv`, because a distribution's own Python may refuse pip, and the benches' post commands run that environment's Python. `.ci/run` installs make, patch and python3-venv where they are missing, adds numpy to the Python under /opt/eda where signoff's own checks lack it, and calls `make test`.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 and the sky130A PDK under `PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -59,15 +69,18 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | `ip/` | one SPICE subcircuit a block, and the top level `pyro_channel.spice` |
 | `benches/` | plain ngspice decks, one a row, and `measure.py`, which computes the figures that need more than ngspice's `meas` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tools/` | the gm/ID sweep (`make gmid`) and the pulse plot |
+| `tools/` | the gm/ID sweep (`make gmid`), the pulse plot and the crossings table (`make crossings`) |
 | `tests/` | pytest tests of the measurements, their cases, and the planted faults |
-| `doc/` | design review, design failures, and the plots `img/gmid.png` (made by `make gmid`) and `img/pulse.png` (made by `make sim`) |
+| `doc/` | design review, design failures, the crossings table (made by `make crossings`), the mismatch records, and the plots `img/gmid.png` (made by `make gmid`) and `img/pulse.png` (made by `make sim`) |
 
 ## Design notes
 
-- Mirrors are built from units 2 um wide a finger, because the PDK's narrow-width shift skews ratios set by width. An NMOS unit of 2/4 carries 5 nA and a PMOS unit of 2/4 carries 20 nA. The input bias I_B is four PMOS units, 80 nA.
-- The pseudo-resistor cell follows the plan, with two additions found necessary to keep Ix independent of the cell's level: a self-cascode sink and a PMOS cascode under the follower. `doc/failures.md` has the reason.
+- Mirrors are built from units 2 um wide a finger and 4 um long, repeated in series where a mirror needs area, because the PDK's narrow-width and length shifts skew ratios set by size at nanoamps. An NMOS unit of 2/4 carries about 5 nA and a PMOS unit of 2/4 about 20 nA. The input bias I_B is four PMOS units, 79 nA at tt.
+- In each pseudo-resistor cell Ix follows Id squared over the follower's current, so the cell's source and sink are stacks of six units, and the sinks copy the reference diode itself (nbias is joined to iref in the bias block). The z10 spread in mismatch fell from 13 % to 2.5 % sigma at tt.
+- Diode2 of each cell has its drain on a node of its own, and its gate is driven from that node through two lvt followers and two lvt diodes, so the drain sits 6 to 8 UT below the source. This keeps the translinear loop saturated where the lvt PMOS is fastest (fs and ff at 70 C) while the path devices keep their low density. A 2 pF MOS capacitor on the drain node is that local loop's dominant pole, and the cellstep bench shows its step response.
+- The sink is a series stack of six units, whose output resistance keeps Id fixed while the cell's level moves, and a PMOS cascode still holds the follower's VSD at one diode drop. `doc/failures.md` has the reasons for each change.
+- In test mode an NMOS switch parks the sensor pad at vss, so a sensor current during test mode neither reaches ain nor drives the pad past a rail. On the return to normal mode the film recharges to ain's level in about 0.5 ms and the output dips by about 0.1 V for a few ms.
 - The feedback loop is probed by Middlebrook's double injection at the OTA's inverting input, so every load and the operating point stay those of the channel.
-- The quiescent output follows vcm, a pfet_01v8 VSG, and lies between 0.68 V (ff_hot) and 1.16 V (ss_cold), below the 0.9 V that the plan gave for ff_hot. The pending list carries it.
+- The quiescent output follows vcm, a pfet_01v8 VSG, and lies between 0.58 V (fs_hot) and 1.15 V (ss_cold). Over the full-scale sine the output stays between out_min_v and out_max_v of the thd bench at each corner.
 
 The pseudo-resistor and the wide-swing attenuator follow L. S. Taylor, "A Low-Power Approach for Front End Biological Signal Conditioning", sections 3.6 and 3.7, and the sensor model follows its section 2.2.
