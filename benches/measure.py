@@ -172,9 +172,20 @@ def command_thd(options):
 
 
 def command_settle(options):
-    time, vectors = read(options.record)
     level = pick(read_level(options.level), options.level_name, options.level)
-    times = [settling(time, pick(vectors, name, options.record).real, level, options.band) for name in options.signals]
+    runs = {}
+    for record in options.records:
+        time, vectors = read(record)
+        for name, vector in vectors.items():
+            if name in runs:
+                raise RecordError(f"{name} stands in both {runs[name][2]} and {record}")
+            runs[name] = (time, vector, record)
+    times = []
+    for name in options.signals:
+        if name not in runs:
+            raise RecordError(f"no record has a vector {name} (they have {', '.join(runs) or 'none'})")
+        time, vector, _ = runs[name]
+        times.append(settling(time, vector.real, level, options.band))
     show(options.name, 1000 * max(times))
 
 
@@ -228,7 +239,7 @@ def parser():
     distortion.set_defaults(run=command_thd)
 
     settle = commands.add_parser("settle", help="worst time in ms to stay within a band of an operating point")
-    settle.add_argument("record")
+    settle.add_argument("records", nargs="+", help="records of the runs, each with its own vector names")
     settle.add_argument("--level", required=True, help="record of the operating point")
     settle.add_argument("--level-name", required=True)
     settle.add_argument("--band", type=float, required=True)

@@ -31,19 +31,21 @@ def test_corners_are_the_crossings_only(tmp_path):
 
 def test_table_marks_near_and_past_figures(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("ac x_hot: z10_mohm=2.6, flat_db=0.2\nac x_cold: z10_mohm=7.0, flat_db=nan\nnoise\n")
+    log.write_text("ac x_hot: z10_mohm=2.6, flat_db=0.2\nac x_cold: z10_mohm=7.0, flat_db=nan\nnoise\n"
+                   "step x_hot: before=0.36..0.37, overshoot=2.0\n")
     text = crossings.table(log, config(tmp_path), "make crossings")
     assert "| x_hot | 0.2 | 2.6* |" in text
     assert "| x_cold | nan! | 7! |" in text
     assert "x_cold: ac.flat_db is nan" in text
     assert "x_cold: gain 7 (past its limit)" in text
+    assert "| x_hot | 0.36 to 0.37 | 2 |" in text
     assert "typical" not in text
     assert "- x_dead" in text
 
 
 def test_unreadable_figure_fails(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("ac x_hot: z10_mohm=nan?\n")
+    log.write_text("ac x_hot: z10_mohm=1..nan?\n")
     with pytest.raises(crossings.CrossingError, match="not a number"):
         crossings.read_log(log)
 

@@ -139,6 +139,33 @@ def test_settle_reads_a_run_that_ends_outside_the_band_as_its_end(tmp_path, caps
     assert code == 0 and values["settle_ms"] == pytest.approx(150.0)
 
 
+@pytest.mark.parametrize("taus", [(0.002, 0.004), (0.004, 0.002)])
+def test_settle_takes_the_slower_run_over_separate_records(tmp_path, capsys, taus):
+    records = []
+    for index, tau in enumerate(taus):
+        time = np.linspace(0, 0.15 + 0.01 * index, 1501)
+        records.append(write(tmp_path / f"run{index}.data", ["time", f"out{index}"], [time, 1.0 - np.exp(-time / tau)]))
+    level = write(tmp_path / "level.data", ["scale", "level"], [[0.0], [1.0]])
+    code, values, _ = run(["settle", *records, "--level", level, "--level-name", "level", "--band", 0.01,
+                           "--signals", "out0", "out1", "--name", "settle_ms"], capsys)
+    assert code == 0
+    assert values["settle_ms"] == pytest.approx(1000 * 0.004 * math.log(100), abs=0.15)
+
+
+def test_settle_refuses_a_vector_in_two_records(tmp_path, capsys):
+    record, level, names = settle_case(tmp_path, [(0.002, 0.0)])
+    code, values, printed = run(["settle", record, record, "--level", level, "--level-name", "level", "--band", 0.01,
+                                 "--signals", *names, "--name", "settle_ms"], capsys)
+    assert code == 1 and "stands in both" in printed and not values
+
+
+def test_settle_fails_on_a_missing_record(tmp_path, capsys):
+    record, level, names = settle_case(tmp_path, [(0.002, 0.0)])
+    code, values, printed = run(["settle", record, tmp_path / "absent.data", "--level", level, "--level-name", "level",
+                                 "--band", 0.01, "--signals", *names, "--name", "settle_ms"], capsys)
+    assert code == 1 and "missing" in printed and not values
+
+
 @pytest.mark.parametrize("first, second", [(0.003, -0.008), (-0.008, 0.003)])
 def test_deviation_takes_the_worse_signal(tmp_path, capsys, first, second):
     time = np.linspace(0, 0.06, 61)

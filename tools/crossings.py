@@ -40,6 +40,17 @@ def crossing_corners(path):
     return names
 
 
+def number(text, where):
+    """A printed figure, or the range 'low..high' of a name printed more than once in a run."""
+    try:
+        if ".." in text:
+            low, high = (float(part) for part in text.split(".."))
+            return (low, high)
+        return float(text)
+    except ValueError:
+        raise CrossingError(f"{where}={text}, not a number") from None
+
+
 def read_log(path):
     """Figures by corner and name from the lines 'BENCH CORNER: name=value, ...' that signoff sim prints."""
     path = Path(path)
@@ -53,10 +64,7 @@ def read_log(path):
         bench, corner, pairs = match.groups()
         for pair in pairs.split(", "):
             name, _, value = pair.partition("=")
-            try:
-                figures.setdefault(corner, {})[f"{bench}.{name}"] = float(value)
-            except ValueError:
-                raise CrossingError(f"{path}: {bench} at {corner} printed {name}={value}, not a number") from None
+            figures.setdefault(corner, {})[f"{bench}.{name}"] = number(value, f"{path}: {bench} at {corner} printed {name}")
     if not figures:
         raise CrossingError(f"{path} holds no figures")
     return figures
@@ -97,6 +105,9 @@ def table(log, config, command):
                 value = figures.get(corner, {}).get(name)
                 if value is None:
                     cells.append("none")
+                    continue
+                if isinstance(value, tuple):
+                    cells.append(f"{value[0]:.4g} to {value[1]:.4g}")
                     continue
                 if not math.isfinite(value):
                     cells.append(f"{value}!")
