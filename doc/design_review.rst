@@ -162,8 +162,10 @@ the repairs of R3-1 to R3-3 changed the cell, the bias lines and the test mux.
        a 10 us ramp was run.
      - M
      - The bench reference draws on the channel's own supply and needs about 0.2 V across it, with its
-       1 GOhm output resistance. The start-up bench adds supply ramps of 1 ms and 20 ms, each with its
-       reference on the ramped supply, and counts settling from the start of each ramp.
+       1 GOhm output resistance. The start-up bench adds supply ramps of 1 ms and 20 ms beside the 10 us
+       one, the reference riding on the ramped supply, and counts settling from the start of each ramp.
+       One channel runs the five starts in turn, and a bench hold of 100 Ohm keeps ota_out at either
+       rail for the first millisecond of the two rail starts.
      - startup bench: 16.7 ms at worst (ss_cold), against 50 ms (signoff run).
    * - R3-6
      - signoff/pending listed out_level, the plan's 0.9 V, which is no limit of the specification.

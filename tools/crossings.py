@@ -93,6 +93,9 @@ def table(log, config, command):
              "two cases of passives against transistors, on the schematic. Passives are high at 0 C and low at "
              "70 C except in the two `rc` cases. "
              f"The table is written by tools/crossings.py from the run of `{command}`.", "",
+             "The corners fs_hot and ss_hot of signoff/pyro.toml repeat the crossings of the first cut's lowest and "
+             "highest transimpedance (2.506 MOhm at fs, 1.98 V, 70 C and 5.06 MOhm at ss, 1.62 V, 70 C), and "
+             "sf_cold the crossing with the least room above the cells' follower sources (top_margin_mv).", "",
              f"A mark `*` is a figure within {NEAR:.0%} of a limit of signoff/pyro.toml, and `!` a figure past it.", ""]
     near = []
     for bench in sorted({name.split(".")[0] for name in names}):

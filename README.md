@@ -56,7 +56,7 @@ Three commands serve the project:
 
 - `make sim` runs the main job, the pulse bench at the typical corner, prints its figures and writes `doc/img/pulse.png`.
 - `make test` runs the project's own tests, then `signoff run signoff/pyro.toml`, prints `signoff/pending` and ends on signoff's verdict.
-- `make crossings`, outside CI, runs the shortest benches once at every crossing of process, supply and temperature from `signoff/crossings.toml`, and writes `doc/crossings.md`. It takes about 15 minutes on 8 cores.
+- `make crossings`, outside CI, runs the shortest benches once at every crossing of process, supply and temperature from `signoff/crossings.toml`, and writes `doc/crossings.md`. It takes about 4 minutes on 8 cores.
 
 The Makefile keeps the project's Python packages (pinned in `requirements.txt`) in a virtual environment under `build/venv`, because a distribution's own Python may refuse pip, and the benches' post commands run that environment's Python. `.ci/run` installs make, patch and python3-venv where they are missing, adds numpy to the Python under /opt/eda where signoff's own checks lack it, and calls `make test`.
 

@@ -114,3 +114,10 @@ A `foreach` loop over cell numbers in the thd deck built names such as `xcell$ce
 
 - Cause: ngspice read `$cell.y` as a variable named `cell.y`, and does not expand `${cell}` inside `v()`.
 - Fix: explicit `let` lines for each cell. A loop over whole node names, as in the cellstep bench, does expand.
+
+## Start-up bench past 30 minutes at fast and hot corners
+
+With the repaired cell, the start-up bench took 627 s at ff_hot in CI and did not finish in 30 minutes at ff, 1.62 V, 70 C, so the crossings run had no start-up figure there. The same five starts run alone took 3 s to 53 s each.
+
+- Cause: the bench ran five channels (three supply ramps and two rail starts) in one transient, so every channel took the smallest time step that any of them needed, on a matrix five times as large.
+- Fix: one channel runs the five starts in turn, with `alterparam` and `reset` between them. The rail starts no longer use `.ic`, which would have applied to every run. A bench hold of 100 Ohm keeps ota_out at the rail for the first millisecond instead, which also holds the OTA's inner nodes in the state that the rail forces. The bench now takes about 50 s at ff_hot and gives the same figures within 0.1 ms.
