@@ -122,7 +122,9 @@ the repairs of R3-1 to R3-3 changed the cell, the bias lines and the test mux.
        follower over the eight cells and a full-scale sine, at least 118 mV): 147.9 mV at fs_hot, the
        worst corner (signoff run). Project row shift_loop_overshoot on the cellstep bench (at most 20 %).
        fs_hot and ss_hot are corners of signoff/pyro.toml. The crossings run (doc/crossings.md) gives
-       the transimpedance at every crossing.
+       3.50 to 4.32 MOhm over every crossing, and no row within 10 % of a limit. The repair costs room
+       above the cells: the follower sources sit 111 mV below vdd at sf, 1.62 V, 0 C (top_margin_mv),
+       so that crossing is the corner sf_cold of signoff/pyro.toml too.
    * - R3-2
      - With 30 fixed-seed samples the 10 Hz transimpedance spread from 3.23 to 5.55 MOhm at tt (sigma
        13 %), and one sample at ss, 1.62 V, 70 C read 6.89 MOhm and 11.8 % THD. The bias block alone

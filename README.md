@@ -15,38 +15,38 @@ The sensor current is attenuated 50:1 in a wide-swing cascode mirror, and a matc
 
 ## Results
 
-All figures are from the transistor schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. Every figure comes from `signoff run signoff/pyro.toml` (the run of `make test`) on the committed sources, except where a note names a `signoff sim` command. The corners are the locked tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), and two crossings that came near a limit in the first cut, fs_hot (fs, 1.98 V, 70 C) and ss_hot (ss, 1.62 V, 70 C), both with passives low.
+All figures are from the transistor schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. Every figure comes from `signoff run signoff/pyro.toml` (the run of `make test`) on the committed sources, except where a note names a `signoff sim` command. The corners are the locked tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), and three crossings of the ranges: fs_hot (fs, 1.98 V, 70 C) and ss_hot (ss, 1.62 V, 70 C), where the first cut gave its lowest and highest gain, both with passives low, and sf_cold (sf, 1.62 V, 0 C, passives high), where the cells have the least room below vdd.
 
-| figure | limit | tt | ss_cold | ff_hot | fs_hot | ss_hot |
-|---|---|---|---|---|---|---|
-| transimpedance at 10 Hz (MOhm) | 2.5 to 6.5 | 3.91 | 3.57 | 4.32 | 4.28 | 4.10 |
-| departure over 2 Hz to 50 Hz (dB) | at most 3 | 0.54 | 0.62 | 0.48 | 0.58 | 0.50 |
-| THD at 50 nA peak, 10 Hz (%) | at most 5 | 1.90 | 1.82 | 2.01 | 1.87 | 1.76 |
-| input noise, 2 Hz to 50 Hz (pA rms, from .noise) | at most 60 | 29.1 | 29.9 | 28.4 | 29.0 | 28.6 |
-| output offset, worst of 30 samples (mV) | at most 60 | 33.0 | 32.1 | 33.6 | | |
-| test-mode transimpedance against sensor path (%) | at most 3 | 0.0006 | 0.0005 | 0.0007 | 0.0007 | 0.0008 |
-| supply current with the reference (uA) | at most 1.1 at tt (stretch 0.6) | 0.51 | 0.50 ¹ | 0.53 ¹ | 0.53 ¹ | 0.51 ¹ |
-| 2 nA pulse, peak output over peak current (MOhm) | 3.4 to 4.6 at tt | 3.91 | | | | |
-| 50 nA pulse, peak output over peak current (MOhm) | 2.5 to 6.5 | 4.14 | 3.78 | 4.54 | 4.50 | 4.29 |
-| phase margin at unity feedback (deg) | at least 45 | 72.1 | 77.6 | 65.4 | 65.4 | 63.5 |
-| phase margin of the transimpedance loop (deg) | at least 45 | 74.5 | 79.7 | 68.2 | 68.3 | 66.4 |
-| start-up to within 10 mV, worst of five starts (ms) | at most 50 | 13.2 | 16.7 | 11.4 | 11.7 | 13.7 |
-| overload recovery, 20 ms after 200 nA (mV, stretch) | at most 20 | 0.060 | 0.069 | 0.044 | 0.044 | 0.051 |
-| least input level in a -200 nA overload (V) | at least -0.1 | -0.021 | -0.019 | -0.025 | -0.025 | -0.026 |
-| transimpedance in 30 mismatch samples (MOhm) | 2.5 to 6.5 | 3.71 to 4.10 | 3.37 to 3.75 | 4.11 to 4.49 | 4.07 to 4.45 | 3.90 to 4.27 |
-| transimpedance spread, sigma over mean | at most 0.04 | 0.025 | | | | |
-| THD in 30 mismatch samples, worst (%) | at most 5 | 3.21 | 3.15 | 3.63 | 3.18 | 3.04 |
-| least VSD in the cells' translinear loops (mV) | at least 118 | 203 | 192 | 209 | 148 | 238 |
-| step overshoot of the cells' drain-shift loop (%) | at most 20 | 1.9 | 1.9 | 1.4 | 0.4 | 2.6 |
-| output shift from a 50 nA sensor pulse in test mode (mV) | at most 2 | 0.00001 | 0.0007 | 0.0065 | 0.0052 | 0.0021 |
-| sensor pad, least level through test mode (mV) | at least -100 | -0.8 | -0.9 | -0.8 | -0.9 | -1.1 |
-| sensor pad, greatest level above vdd (V) | at most 0.1 | -1.38 | -1.16 | -1.62 | -1.58 | -1.23 |
-| output 20 ms after the return from test mode (mV) | at most 20 | 1.56 | 1.44 | 1.70 | 1.69 | 1.62 |
-| quiescent output level (V) ² | | 0.943 | 1.154 | 0.668 | 0.582 | 0.854 |
-| model against transistors (%) | at most 5 | not built | | | | |
+| figure | limit | tt | ss_cold | ff_hot | fs_hot | ss_hot | sf_cold |
+|---|---|---|---|---|---|---|---|
+| transimpedance at 10 Hz (MOhm) | 2.5 to 6.5 | 3.91 | 3.57 | 4.32 | 4.28 | 4.10 | 3.50 |
+| departure over 2 Hz to 50 Hz (dB) | at most 3 | 0.54 | 0.62 | 0.48 | 0.58 | 0.50 | 0.47 |
+| THD at 50 nA peak, 10 Hz (%) | at most 5 | 1.90 | 1.82 | 2.01 | 1.87 | 1.76 | 1.81 |
+| input noise, 2 Hz to 50 Hz (pA rms, from .noise) | at most 60 | 29.1 | 29.9 | 28.4 | 29.0 | 28.6 | 29.3 |
+| output offset, worst of 30 samples (mV) | at most 60 | 33.0 | 32.1 | 33.6 | | | |
+| test-mode transimpedance against sensor path (%) | at most 3 | 0.0006 | 0.0005 | 0.0007 | 0.0007 | 0.0008 | 0.0005 |
+| supply current with the reference (uA) | at most 1.1 at tt (stretch 0.6) | 0.51 | 0.50 ¹ | 0.53 ¹ | 0.53 ¹ | 0.51 ¹ | 0.50 ¹ |
+| 2 nA pulse, peak output over peak current (MOhm) | 3.4 to 4.6 at tt | 3.91 | | | | | |
+| 50 nA pulse, peak output over peak current (MOhm) | 2.5 to 6.5 | 4.14 | 3.78 | 4.54 | 4.50 | 4.29 | 3.65 |
+| phase margin at unity feedback (deg) | at least 45 | 72.1 | 77.6 | 65.4 | 65.4 | 63.5 | 77.6 |
+| phase margin of the transimpedance loop (deg) | at least 45 | 74.5 | 79.7 | 68.2 | 68.3 | 66.4 | 79.9 |
+| start-up to within 10 mV, worst of five starts (ms) | at most 50 | 13.2 | 16.7 | 11.4 | 11.7 | 13.7 | 15.7 |
+| overload recovery, 20 ms after 200 nA (mV, stretch) | at most 20 | 0.060 | 0.069 | 0.044 | 0.044 | 0.051 | 0.067 |
+| least input level in a -200 nA overload (V) | at least -0.1 | -0.021 | -0.019 | -0.025 | -0.025 | -0.026 | -0.019 |
+| transimpedance in 30 mismatch samples (MOhm) | 2.5 to 6.5 | 3.71 to 4.10 | 3.37 to 3.75 | 4.11 to 4.49 | 4.07 to 4.45 | 3.90 to 4.27 | 3.29 to 3.68 |
+| transimpedance spread, sigma over mean | at most 0.04 | 0.025 | | | | | |
+| THD in 30 mismatch samples, worst (%) | at most 5 | 3.21 | 3.15 | 3.63 | 3.18 | 3.04 | 3.18 |
+| least VSD in the cells' translinear loops (mV) | at least 118 | 203 | 192 | 209 | 148 | 238 | 174 |
+| step overshoot of the cells' drain-shift loop (%) | at most 20 | 1.9 | 1.9 | 1.4 | 0.4 | 2.6 | 1.7 |
+| output shift from a 50 nA sensor pulse in test mode (mV) | at most 2 | 0.00001 | 0.0007 | 0.0065 | 0.0052 | 0.0021 | 0.0035 |
+| sensor pad, least level through test mode (mV) | at least -100 | -0.8 | -0.9 | -0.8 | -0.9 | -1.1 | -0.8 |
+| sensor pad, greatest level above vdd (V) | at most 0.1 | -1.38 | -1.16 | -1.62 | -1.58 | -1.23 | -1.20 |
+| output 20 ms after the return from test mode (mV) | at most 20 | 1.56 | 1.44 | 1.70 | 1.69 | 1.62 | 1.41 |
+| quiescent output level (V) ² | | 0.943 | 1.154 | 0.668 | 0.582 | 0.854 | 1.234 |
+| model against transistors (%) | at most 5 | not built | | | | | |
 
-¹ `signoff sim signoff/pyro.toml supply --corner ss_cold,ff_hot,fs_hot,ss_hot`; the row holds at tt only.
-² mismatch-free level, `signoff sim signoff/pyro.toml offset --samples 0 --corner tt,ss_cold,ff_hot,fs_hot,ss_hot`.
+¹ `signoff sim signoff/pyro.toml supply --corner ss_cold,ff_hot,fs_hot,ss_hot,sf_cold`; the row holds at tt only.
+² mismatch-free level, `signoff sim signoff/pyro.toml offset --samples 0 --corner tt,ss_cold,ff_hot,fs_hot,ss_hot,sf_cold`.
 
 The offset row runs 30 fixed-seed mismatch samples at the three locked corners, and the gain and THD rows run 30 at every corner. The thd bench also prints the least and greatest output over the full-scale sine (`out_min_v`, `out_max_v`), so the swing's room to both rails is shown at every corner. doc/crossings.md gives the shortest benches at every crossing of the ranges, and doc/mismatch.md the mismatch records. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
@@ -81,6 +81,6 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 - The sink is a series stack of six units, whose output resistance keeps Id fixed while the cell's level moves, and a PMOS cascode still holds the follower's VSD at one diode drop. `doc/failures.md` has the reasons for each change.
 - In test mode an NMOS switch parks the sensor pad at vss, so a sensor current during test mode neither reaches ain nor drives the pad past a rail. On the return to normal mode the film recharges to ain's level in about 0.5 ms and the output dips by about 0.1 V for a few ms.
 - The feedback loop is probed by Middlebrook's double injection at the OTA's inverting input, so every load and the operating point stay those of the channel.
-- The quiescent output follows vcm, a pfet_01v8 VSG, and lies between 0.58 V (fs_hot) and 1.15 V (ss_cold). Over the full-scale sine the output stays between out_min_v and out_max_v of the thd bench at each corner.
+- The quiescent output follows vcm, a pfet_01v8 VSG, and lies between 0.58 V (fs_hot) and 1.23 V (sf_cold). Over the full-scale sine the output stays between out_min_v and out_max_v of the thd bench at each corner.
 
 The pseudo-resistor and the wide-swing attenuator follow L. S. Taylor, "A Low-Power Approach for Front End Biological Signal Conditioning", sections 3.6 and 3.7, and the sensor model follows its section 2.2.

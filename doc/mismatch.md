@@ -20,9 +20,10 @@ The worst of 200 keeps 46 % of margin. The first cut gave a sigma of 14 mV and a
 
 ## Transimpedance at 10 Hz in 30 samples
 
-The ac bench in CI's 30 samples at every corner of signoff/pyro.toml:
+The ac bench in CI's 30 samples at every corner of signoff/pyro.toml, the last row from a second run after sf_cold became a corner:
 
     signoff sim signoff/pyro.toml ac --corner tt,ss_cold,ff_hot,fs_hot,ss_hot --samples 30
+    signoff sim signoff/pyro.toml ac --corner sf_cold --samples 30
 
 | corner | mismatch-free (MOhm) | samples (MOhm) | sigma (MOhm) | sigma over mean |
 |---|---|---|---|---|
@@ -31,6 +32,7 @@ The ac bench in CI's 30 samples at every corner of signoff/pyro.toml:
 | ff_hot | 4.316 | 4.108 to 4.494 | 0.096 | 0.022 |
 | fs_hot | 4.279 | 4.074 to 4.455 | 0.095 | 0.022 |
 | ss_hot | 4.099 | 3.897 to 4.266 | 0.092 | 0.023 |
+| sf_cold | 3.497 | 3.295 to 3.682 | 0.093 | 0.027 |
 
 Every sample lies inside 3.2 MOhm to 4.8 MOhm, so the row keeps 25 % of margin to its 2.5 MOhm and 6.5 MOhm limits at every corner and sample. The first cut spread from 3.23 MOhm to 5.55 MOhm at tt (sigma 13 %).
 
@@ -38,4 +40,4 @@ The share of each block was found by switching mismatch off in every other block
 
 ## THD in 30 samples
 
-From the same `signoff run signoff/pyro.toml` as the README's table, the thd_mismatch row: the worst sample reads 3.63 % (ff_hot sample 6), 3.21 % at tt, 3.15 % at ss_cold, 3.18 % at fs_hot and 3.04 % at ss_hot. The limit is 5 %, so the worst sample keeps 27 % of margin.
+From the same `signoff run signoff/pyro.toml` as the README's table, the thd_mismatch row: the worst sample reads 3.63 % (ff_hot sample 6), 3.21 % at tt, 3.15 % at ss_cold, 3.18 % at fs_hot, 3.04 % at ss_hot and 3.18 % at sf_cold. The limit is 5 %, so the worst sample keeps 27 % of margin.
