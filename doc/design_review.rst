@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before any circuit work by reviewers who read only the specification, the locked
 rows and the plan, and who worked cases by hand from the PDK's model cards. A second reading of the plan
 later added case R2-1. The first transistor channel was then reviewed at the crossings of the
-specification's ranges, in mismatch and across a mode change, which added cases R3-1 to R3-6. Each finding below is a case that failed against the plan as first written. The
-last column names the bench and figure, or the recorded run, that covers it now. Severity S means a
-binding row fails or the circuit does not work as planned, and M means margin is gone, a row can pass
-vacuously, or silicon carries a risk that no bench sees.
+specification's ranges, in mismatch and across a mode change, which added cases R3-1 to R3-6. Each
+finding below is a case that failed, against the plan as first written (DR and R2) or against the first
+cut (R3). The last column names the bench and figure, or the recorded run, that covers it now. Severity
+S means a binding row fails or the circuit does not work as planned, and M means margin is gone, a row
+can pass vacuously, or silicon carries a risk that no bench sees.
 
 Figures come from the transistor schematics. "signoff run" is ``signoff run signoff/pyro.toml`` and
 "sim" is ``signoff sim signoff/pyro.toml``. Figures in rows DR1 to R2-1 are those of the first cut, before
@@ -135,8 +136,8 @@ the repairs of R3-1 to R3-3 changed the cell, the bias lines and the test mux.
        a metal-1 link), and the pbias line has four times the area. The cell's source and sink are
        stacks of six L = 4 units, because Ix follows Id squared over If in the loop, and single long
        devices let that ratio drift by 5 % over process.
-     - Project rows transimpedance_mismatch and thd_mismatch hold every one of 30 samples at all five
-       corners: 3.37 to 4.49 MOhm and at most 3.63 % (ff_hot sample 6), which keeps 27 % of margin
+     - Project rows transimpedance_mismatch and thd_mismatch hold every one of 30 samples at all six
+       corners: 3.29 to 4.49 MOhm and at most 3.63 % (ff_hot sample 6), which keeps 27 % of margin
        against 5 %. Project row transimpedance_spread (sigma over mean at tt, at most 0.04): 0.0246
        (signoff run). Offset row: 33.6 mV at worst (signoff run). doc/mismatch.md has the records.
    * - R3-3
