@@ -41,6 +41,7 @@ def test_table_marks_near_and_past_figures(tmp_path):
     assert "| x_hot | 0.36 to 0.37 | 2 |" in text
     assert "typical" not in text
     assert "- x_dead" in text
+    assert "x_dead: ac.z10_mohm has no figure" in text
 
 
 def test_unreadable_figure_fails(tmp_path):

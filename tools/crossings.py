@@ -108,6 +108,7 @@ def table(log, config, command):
                 value = figures.get(corner, {}).get(name)
                 if value is None:
                     cells.append("none")
+                    near.append(f"{corner}: {name} has no figure")
                     continue
                 if isinstance(value, tuple):
                     cells.append(f"{value[0]:.4g} to {value[1]:.4g}")
@@ -123,7 +124,7 @@ def table(log, config, command):
                         if share < NEAR:
                             mark = "!" if share < 0 else "*"
                             near.append(f"{corner}: {row['name']} {value:.4g} "
-                                        f"({'past' if share < 0 else 'within 10% of'} its limit)")
+                                        f"({'past' if share < 0 else f'within {NEAR:.0%} of'} its limit)")
                 cells.append(f"{value:.4g}{mark}")
             lines.append(f"| {corner} | " + " | ".join(cells) + " |")
         lines.append("")
