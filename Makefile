@@ -6,9 +6,10 @@ ATTEN_CONFIG := signoff/atten.toml
 LAYOUT := build/gds/pyro_atten.gds
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 PULSE_RUN := build/signoff/pyro.sim.pulse/spec/pulse/tt
+RUN ?= build/signoff/pyro
 CROSSING_BENCHES := ac thd pulse stability startup isolation overload noise cellstep
 
-.PHONY: sim test pytest venv layout layout-view crossings gmid clean
+.PHONY: sim test pytest venv layout layout-view crossings gmid datasheet mdc clean
 
 # Project packages live in a virtual environment, because the distribution's Python may refuse pip.
 venv: $(PYTHON)
@@ -18,10 +19,10 @@ $(PYTHON): requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# Main job: the pulse bench at typical, its figures and the datasheet's pulse plot.
+# Main job: the pulse bench at typical, its figures and a plot of the record.
 sim: venv
 	$(SIGNOFF) sim $(CONFIG) pulse --corner tt --out build/signoff/pyro.sim.pulse
-	$(PYTHON) tools/plot_pulse.py $(PULSE_RUN)/pulse.data doc/img/pulse.png
+	$(PYTHON) tools/plot_pulse.py $(PULSE_RUN)/pulse.data build/pulse.png --title "signoff sim, pulse bench at tt"
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -52,6 +53,18 @@ crossings: venv
 	  --corner $$($(PYTHON) tools/crossings.py corners signoff/crossings.toml) > build/crossings.log 2>&1; cat build/crossings.log
 	$(PYTHON) tools/crossings.py table build/crossings.log signoff/crossings.toml \
 	  --command "make crossings" > doc/crossings.md
+
+# Results table and plots of the datasheet from one finished run, by default the last signoff run.
+datasheet: venv
+	$(PYTHON) tools/datasheet.py table $(RUN)/spec/values.csv $(CONFIG) --into doc/datasheet.md README.md
+	$(PYTHON) tools/datasheet.py transimpedance $(RUN)/spec/ac $(CONFIG) doc/img/transimpedance.png
+	$(PYTHON) tools/plot_pulse.py $(RUN)/spec/pulse/tt/pulse.data doc/img/pulse.png \
+	  --title "signoff run signoff/pyro.toml, pulse bench at tt, extracted array"
+	$(PYTHON) model/records.py curves $(RUN) doc/img
+
+# Minimum detectable current at every corner, from the model that a finished run fitted.
+mdc: venv
+	$(PYTHON) model/records.py mdc $(RUN) doc/mdc.md doc/img/mdc.png
 
 gmid: venv
 	$(PYTHON) tools/gmid.py --plot doc/img/gmid.png

@@ -1,4 +1,4 @@
-Test-pin transimpedance against the sensor path at 10 Hz
+* Test-pin transimpedance against the sensor path at 10 Hz
 .include fixture.spice
 
 Vdd vdd 0 {vdd}

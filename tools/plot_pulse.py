@@ -13,6 +13,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="pulse.data written by benches/pulse.sp")
     parser.add_argument("plot", help="PNG to write")
+    parser.add_argument("--title", help="the run that made the record, printed above the panels")
     options = parser.parse_args()
     try:
         time, vectors = measure.read(options.record)
@@ -31,6 +32,8 @@ def main():
         axis.set_xlabel("time (ms)")
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("output change (mV)")
+    if options.title:
+        figure.suptitle(options.title, fontsize=8)
     figure.tight_layout()
     figure.savefig(options.plot, dpi=80)
 

@@ -1,0 +1,2 @@
+set ngbehavior=hsa
+set num_threads=1

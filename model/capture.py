@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""The capture bench, which runs the tester's procedure on a simulated test-mode capture and checks it against .ac."""
+
+import sys
+
+import numpy as np
+
+import spice
+import tester
+
+RECORD_STEP_S = 100e-6
+MAX_STEP_S = 50e-6
+
+TITLE = "Four-tone test-mode capture for the tester's procedure, with the .ac transimpedance of the same channel"
+
+
+def tones():
+    """One SIN source into tin for each tone, silent until the tones start."""
+    lines = []
+    for frequency in tester.TONES_HZ:
+        lines.append(f"Itone_{frequency:g}hz 0 tin dc 0 sin(0 {tester.TONE_PEAK_A:.6g} {frequency:g} "
+                     f"{tester.TONES_START_S:.6g} 0 0)")
+    return "\n".join(lines)
+
+
+def body():
+    stop = tester.ANALYSIS_WINDOW_S[1]
+    return f"""
+Vdd vdd 0 {{vdd}}
+Vtesting tdrive 0 {{vdd}}
+Isens_idle 0 sens 0
+
+* FORCED CURRENT
+{tones()}
+Iac 0 tin dc 0 ac 1
+Xtesting vdd sens tin tdrive out fixture
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+save v(out) v(xtesting.xdut.ota_out) v(xtesting.xdut.vcm)
+
+* OPERATING POINT
+op
+if abs(v(xtesting.xdut.ota_out) - v(xtesting.xdut.vcm)) > 0.1
+  echo "Error: the test-mode channel is not in the working state"
+end
+wrdata level.data v(out)
+
+* CAPTURE
+* linearize puts the record on the tran step, so the step given to tran is the record's.
+tran {RECORD_STEP_S:g} {stop:g} 0 {MAX_STEP_S:g}
+linearize v(out)
+wrdata capture.data v(out)
+
+* TRANSIMPEDANCE
+ac lin 1 {tester.REFERENCE_HZ:g} {tester.REFERENCE_HZ:g}
+wrdata ac.data v(out)
+.endc
+"""
+
+
+def deck(corner):
+    return spice.deck(TITLE, corner, body())
+
+
+# RECORDS
+
+def record(path, columns):
+    """Rows of a wrdata record, header skipped, with the number of columns expected."""
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} is missing")
+    try:
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise spice.SimulationError(f"{path} can't be read: {error}") from None
+    if rows.shape[0] == 0 or rows.shape[1] != columns or not np.all(np.isfinite(rows)):
+        raise spice.SimulationError(f"{path} is not {columns} columns of numbers")
+    return rows
+
+
+def write_capture(rows, path):
+    lines = ["time_s,out_v"] + [f"{time:.9e},{out:.9e}" for time, out in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    try:
+        corner = spice.Corner()
+        spice.run("capture", deck(corner), corner.folder)
+        level = float(record(corner.folder / "level.data", 2)[0, 1])
+        ac = record(corner.folder / "ac.data", 3)
+        z10 = abs(complex(ac[0, 1], ac[0, 2]))
+        path = corner.folder / "capture.csv"
+        write_capture(record(corner.folder / "capture.data", 2), path)
+        figures = tester.procedure(path, vdd=corner.vdd, nominal=level)
+    except (spice.SimulationError, tester.CaptureError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+
+    gain = figures["gain_10hz_mohm"]
+    z10_mohm = z10 / 1e6
+    results = {
+        "gain_10hz_mohm": gain,
+        "z10_ac_mohm": z10_mohm,
+        "gain_error_pct": 100 * abs(gain / z10_mohm - 1),
+        "flat_2hz_db": figures["flat_2hz_db"],
+        "flat_50hz_db": figures["flat_50hz_db"],
+        "f_high_hz": figures["f_high_hz"],
+        "offset_mv": figures["offset_mv"],
+    }
+    for name, value in results.items():
+        print(f"{name} = {value:.6e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

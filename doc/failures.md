@@ -128,3 +128,24 @@ With the array drawn, the channel's 10 Hz transimpedance moved at every corner b
 
 - Cause: the kit's corner models give a device of many fingers another current per finger than the same fingers as separate devices, and Magic extracts the drawn array unit by unit. At tt the two agree within 0.1 %, so the first cut never saw it.
 - Fix: ip/pyro_atten.spice repeats one unit subcircuit for each of the 204 units, as drawn, and its schematic and extracted ratios agree at every corner. The bias block and the cells still use fingers, and a run with every finger split (`signoff sim signoff/pyro.toml ac thd --corner tt,ss_cold,ff_hot,fs_hot,ss_hot,sf_cold --samples 0` on a copy with every `nf` device written as separate fingers) gave 3.57 to 4.27 MOhm and THD of 1.81 to 1.98 %. Splitting them in the project makes the thd bench 2.5 times slower (118 s against 47 s at tt), so it stands in signoff/pending as split_fingers.
+
+## Model bench's DC sweep at 8 minutes a corner
+
+The first model bench swept ota_out with `dc`, 51 points from -0.25 V to 0.25 V, and the sweep alone took 8 minutes at tt.
+
+- Cause: ngspice failed to converge directly at every point of the sweep and fell back on dynamic gmin stepping, about twice a point. A larger `itl2` made it slower.
+- Fix: the chain and the front end are swept by slow transient triangles, 1 s each, and the mean of the rising and falling halves removes the capacitive current. Both sweeps take 36 s together, and the chain's curve matches the DC sweep to 0.2 % of full scale.
+
+## Model THD at sf_cold half the transistors'
+
+With the chain's tanh law fitted over ±0.24 V, the model gave 0.73 % THD at sf_cold against 1.51 % from the thd bench, and its worst departure from the chain's curve was 4.9 %.
+
+- Cause: beyond about 0.2 V the chain at sf_cold conducts more than the tanh law, so a fit over the whole triangle lowers the curvature it finds near rest.
+- Fix: the fit spans ±0.16 V, where a full-scale sine spends most of its time. In `signoff sim signoff/pyro.toml model` at the six corners the model's THD at sf_cold became 1.28 %, its 10 Hz error there fell from 2.2 % to 0.53 %, and the fit's worst departure to 0.95 %. The model's THD stays 6 to 21 % under the thd bench's over the six corners.
+
+## Tester gain 1.4 % above the .ac with 10 nA tones
+
+The first test program forced four tones of 10 nA at 2, 10, 50 and 150 Hz, and the procedure's 10 Hz gain read 1.39 % above the .ac transimpedance at tt.
+
+- Cause: the tones add up to 40 nA peak, where the chain's tanh law already expands the gain. The same capture with 1 nA tones read 0.05 %. The 150 Hz tone also sat on the third harmonic of 50 Hz.
+- Fix: tones of 5 nA, 20 nA peak in all, and 140 Hz in place of 150 Hz. The gain error fell to 0.3 to 0.6 % over the six corners.
