@@ -28,7 +28,7 @@ The attenuator is drawn, and every channel figure below is simulated with its ex
 | output offset, worst of 30 samples (mV) | at most 60 | 29.8 | 29.8 | 30.4 |  |  |  |
 | test-mode transimpedance against sensor path (%) | at most 3 | 0.000613 | 0.000562 | 0.000722 | 0.000742 | 0.000798 | 0.000560 |
 | supply current with the reference (uA) | at most 1.1 at tt | 0.512 |  |  |  |  |  |
-| model against transistors (%) | at most 5 | not measured |  |  |  |  |  |
+| model against transistors (%) | at most 5 | 0.318 | 0.455 | 0.196 | 0.207 | 0.114 | 0.526 |
 | 2 nA pulse, peak output over peak current (MOhm) | 3.4 to 4.6 at tt | 3.91 |  |  |  |  |  |
 | 50 nA pulse, peak output over peak current (MOhm) | 2.5 to 6.5 | 4.14 | 3.98 | 4.35 | 4.85 | 4.47 | 3.34 |
 | phase margin at unity feedback (deg) | at least 45 | 71.7 | 77.2 | 65.0 | 65.0 | 63.1 | 77.3 |
@@ -46,8 +46,13 @@ The attenuator is drawn, and every channel figure below is simulated with its ex
 | sensor pad, least level through test mode (V) | at least -0.1 | -0.000785 | -0.000853 | -0.000792 | -0.000872 | -0.00113 | -0.000761 |
 | sensor pad, greatest level above vdd (V) | at most 0.1 | -1.38 | -1.15 | -1.62 | -1.57 | -1.22 | -1.20 |
 | output 20 ms after the return from test mode (mV) | at most 20 | 1.56 | 1.51 | 1.63 | 1.80 | 1.68 | 1.30 |
+| model: transimpedance at 10 Hz (MOhm) | 2.5 to 6.5 | 3.92 | 3.76 | 4.16 | 4.59 | 4.26 | 3.23 |
+| model: upper 3 dB edge (Hz) | at least 50 | 135 | 126 | 144 | 131 | 141 | 146 |
+| model: THD at 50 nA peak, 10 Hz (%) | at most 5 | 1.72 | 1.89 | 1.45 | 1.77 | 1.58 | 1.28 |
+| model: input noise, 2 Hz to 50 Hz (pA rms) | at most 60 | 28.7 | 29.4 | 28.2 | 28.4 | 28.2 | 29.2 |
+| tester procedure's 10 Hz gain against .ac (%) | at most 2 at tt | 0.452 |  |  |  |  |  |
 
-Generated from `build/signoff/pyro/spec/values.csv` with `signoff/pyro.toml` at commit c0fb052 with local changes. The figures are simulated on the transistor netlists (schematic blocks, extracted attenuator array).
+Generated from `build/signoff/pyro/spec/values.csv` with `signoff/pyro.toml` at commit a8adebc. The figures are simulated on the transistor netlists (schematic blocks, extracted attenuator array).
 
 <!-- end of results -->
 
