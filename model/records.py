@@ -130,6 +130,19 @@ def transistor_values(run, row):
         raise RecordsError(f"{path} is garbled: {error}") from None
 
 
+def finish(figure, axis, path, title, xlabel, ylabel):
+    import matplotlib.pyplot as plt
+
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=8)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 def plot_curves(models, run, folder):
     import matplotlib
     matplotlib.use("Agg")
@@ -150,14 +163,8 @@ def plot_curves(models, run, folder):
         axis.plot(1e9 * amplitudes, [model.thd(peak) for peak in amplitudes], color=colours[name], label=name)
         if name in measured:
             axis.plot(50, measured[name], "o", color=colours[name])
-    axis.set_xlabel("sine peak at 10 Hz (nA)")
-    axis.set_ylabel("THD (%)")
-    axis.set_title(f"THD: lines {source}, dots transistors (thd bench)", fontsize=8)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(folder / "thd.png", dpi=80)
-    plt.close(figure)
+    finish(figure, axis, folder / "thd.png", f"THD: lines {source}, dots transistors (thd bench)",
+           "sine peak at 10 Hz (nA)", "THD (%)")
 
     # Noise spectrum
     figure, axis = plt.subplots(figsize=(6, 3.5))
@@ -172,14 +179,8 @@ def plot_curves(models, run, folder):
             raise RecordsError(str(error)) from None
         axis.loglog(points, 1e12 * density, ".", color=colours[name], markersize=4)
     axis.axvspan(*channel.BAND_HZ, color="grey", alpha=0.1)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("sensor-referred noise (pA/sqrt(Hz))")
-    axis.set_title(f"Noise: lines {source}, dots transistors (.noise)", fontsize=8)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(folder / "noise.png", dpi=80)
-    plt.close(figure)
+    finish(figure, axis, folder / "noise.png", f"Noise: lines {source}, dots transistors (.noise)",
+           "frequency (Hz)", "sensor-referred noise (pA/sqrt(Hz))")
 
     # Linearity
     figure, axis = plt.subplots(figsize=(6, 3.5))
@@ -193,14 +194,8 @@ def plot_curves(models, run, folder):
         if name in large:
             axis.plot(50, large[name], "o", color=colours[name])
     axis.set_xscale("log")
-    axis.set_xlabel("pulse peak (nA), solid positive, dashed negative")
-    axis.set_ylabel("peak output over peak current (MOhm)")
-    axis.set_title(f"Pulse gain: lines {source}, dots transistors (pulse bench)", fontsize=8)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(folder / "linearity.png", dpi=80)
-    plt.close(figure)
+    finish(figure, axis, folder / "linearity.png", f"Pulse gain: lines {source}, dots transistors (pulse bench)",
+           "pulse peak (nA), solid positive, dashed negative", "peak output over peak current (MOhm)")
 
 
 def plot_detection(model, peak, path):
