@@ -29,7 +29,7 @@ class FitError(Exception):
 
 # TRIANGLE SWEEPS
 
-def halves(time, sweep, start, stop):
+def halves(time, start, stop):
     """The rising and falling halves of a triangle 0, +peak, -peak, 0 between start and stop."""
     quarter = (stop - start) / 4
     # The ends are left out, because a sample there sits at zero sweep but carries the last step's slope.
@@ -42,7 +42,7 @@ def halves(time, sweep, start, stop):
 def mean_of_halves(time, sweep, signal, start, stop, grid):
     """The signal on the grid of the swept quantity, as the mean of the two halves, and their half difference."""
     curves = []
-    for half in halves(time, sweep, start, stop):
+    for half in halves(time, start, stop):
         order = np.argsort(sweep[half])
         x, y = sweep[half][order], signal[half][order]
         if grid[0] < x[0] or grid[-1] > x[-1]:
@@ -60,6 +60,8 @@ def fit_chain(voltage, current):
         return ix * np.tanh((v - v0) / (2 * channel.CELLS * ut))
 
     slope = np.polyfit(voltage[np.abs(voltage) < 0.05], current[np.abs(voltage) < 0.05], 1)[0]
+    if not slope > 0:
+        raise FitError(f"the chain's current does not rise with its voltage (slope {slope:g} A/V at rest)")
     guess = (np.max(np.abs(current)) * 1.5, 0.026, 0.0)
     guess = (guess[0], guess[0] / (2 * channel.CELLS * slope), 0.0)
     try:

@@ -391,7 +391,7 @@ def triangle_slope(time, start, stop, peak):
 def test_halves_follow_the_slope():
     time = np.arange(3001) / 1000
     sweep = triangle(time, 1.0, 2.0, 0.25)
-    rising, falling = characterise.halves(time, sweep, 1.0, 2.0)
+    rising, falling = characterise.halves(time, 1.0, 2.0)
     assert np.all((rising | falling)[(time > 1.0) & (time < 2.0)])
     assert not np.any((rising | falling)[(time < 1.0) | (time > 2.0)])
     assert not np.any(rising & falling)
