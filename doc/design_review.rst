@@ -103,7 +103,8 @@ the repairs of R3-1 to R3-3 changed the cell, the bias lines and the test mux.
        rows of R3-2 its spec check takes 367 s, and .ci/run took 387 s on a clean clone on 8 cores.
        With the extracted array of 576 devices in every channel bench, the channel's spec check takes
        1247 s and .ci/run took 1304 s on a clean clone on 8 cores. The model and capture benches and
-       the planted Cf fault raised .ci/run to 1505 s. .ci/run prints its wall time.
+       the planted Cf fault raised .ci/run to 1505 s and 1706 s in two clean-clone runs on 8 cores.
+       .ci/run prints its wall time.
    * - R2-1
      - The plan's start-up bench reads settling against the level the run holds from 100 ms to
        150 ms. A channel locked at a rail is flat there, so it would read as settled near 0 ms and
