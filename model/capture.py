@@ -2,11 +2,12 @@
 """The capture bench, which runs the tester's procedure on a simulated test-mode capture and checks it against .ac."""
 
 import sys
+from pathlib import Path
 
-import numpy as np
-
-import spice
-import tester
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+import spice  # noqa: E402
+import tester  # noqa: E402
 
 RECORD_STEP_S = 100e-6
 MAX_STEP_S = 50e-6
@@ -67,21 +68,18 @@ def deck(corner):
 
 # RECORDS
 
-def record(path, columns):
-    """Rows of a wrdata record, header skipped, with the number of columns expected."""
-    if not path.is_file():
-        raise spice.SimulationError(f"{path} is missing")
-    try:
-        rows = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise spice.SimulationError(f"{path} can't be read: {error}") from None
-    if rows.shape[0] == 0 or rows.shape[1] != columns or not np.all(np.isfinite(rows)):
-        raise spice.SimulationError(f"{path} is not {columns} columns of numbers")
-    return rows
+def single_row(path, columns):
+    """The one row of numbers that an operating point or a one-frequency .ac writes."""
+    _, rows = measure.table(path)
+    if rows.shape != (1, columns):
+        raise measure.RecordError(f"{path} holds {rows.shape[0]} rows of {columns} numbers, not one")
+    return rows[0]
 
 
-def write_capture(rows, path):
-    lines = ["time_s,out_v"] + [f"{time:.9e},{out:.9e}" for time, out in rows]
+def write_capture(record, path):
+    time, vectors = measure.read(record)
+    out = measure.pick(vectors, "v(out)", record).real
+    lines = ["time_s,out_v"] + [f"{instant:.9e},{level:.9e}" for instant, level in zip(time, out)]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -89,13 +87,13 @@ def main():
     try:
         corner = spice.Corner()
         spice.run("capture", deck(corner), corner.folder)
-        level = float(record(corner.folder / "level.data", 2)[0, 1])
-        ac = record(corner.folder / "ac.data", 3)
-        z10 = abs(complex(ac[0, 1], ac[0, 2]))
+        level = float(single_row(corner.folder / "level.data", 2)[1])
+        frequency, real, imaginary = single_row(corner.folder / "ac.data", 3)
+        z10 = abs(complex(real, imaginary))
         path = corner.folder / "capture.csv"
-        write_capture(record(corner.folder / "capture.data", 2), path)
+        write_capture(corner.folder / "capture.data", path)
         figures = tester.procedure(path, vdd=corner.vdd, nominal=level)
-    except (spice.SimulationError, tester.CaptureError) as error:
+    except (spice.SimulationError, measure.RecordError, tester.CaptureError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
 
