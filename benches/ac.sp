@@ -18,5 +18,8 @@ end
 
 ac dec 20 1 1k
 wrdata ac.data vm(out)
+
+* COST OF THE RUN
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -43,5 +43,8 @@ end
 let difference_na = 50*(main_na - replica_na)
 let residual_na = abs(difference_na)
 print main_na replica_na main_ratio replica_ratio difference_na residual_na
+
+* COST OF THE RUN
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -42,5 +42,8 @@ foreach node xbench.xdut.xbody.xcell1.g xbench.xdut.xbody.xcell8.g
 end
 let shift_overshoot_pct = vecmax(overshoots)
 print shift_overshoot_pct
+
+* COST OF THE RUN
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

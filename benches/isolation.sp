@@ -90,5 +90,8 @@ let pad_min_v = vecmin(lows)
 let pad_over_vdd_v = vecmax(highs)
 let return_mv = 1000*vecmax(returns)
 print shift_mv pad_min_v pad_over_vdd_v return_mv
+
+* COST OF THE RUN
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

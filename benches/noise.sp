@@ -19,5 +19,8 @@ setplot noise2
 let in_rms_pa = 1e12*inoise_total
 let out_rms_uv = 1e6*onoise_total
 print in_rms_pa out_rms_uv
+
+* COST OF THE RUN
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

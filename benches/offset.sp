@@ -30,5 +30,8 @@ let level_mv = 1000*$sample_volts
 let nominal_mv = 1000*v(out)
 let dev_mv = abs(level_mv - nominal_mv)
 print level_mv nominal_mv dev_mv
+
+* COST OF THE RUN
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

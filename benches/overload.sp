@@ -26,5 +26,8 @@ wrdata level.data level
 
 tran 20u 60m 0 100u
 wrdata overload.data v(out_positive) v(out_negative) v(sens_negative) v(tin_negative) v(xnegative.xdut.xbody.ain)
+
+* COST OF THE RUN
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -35,5 +35,8 @@ meas tran top_large max v(out_large) from=10m to=60m
 let zpk_2n_mohm = (top_small - base_small)/2n/1e6
 let zpk_50n_mohm = (top_large - base_large)/50n/1e6
 print zpk_2n_mohm zpk_50n_mohm
+
+* COST OF THE RUN
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

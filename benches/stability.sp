@@ -47,5 +47,8 @@ alter vprobe_unity acmag=0
 alter iprobe_unity acmag=1
 ac dec 20 1 10meg
 wrdata current.data i(vprobe_loop) i(vprobe_unity)
+
+* COST OF THE RUN
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -66,5 +66,8 @@ reset
 tran 50u 150m 0 100u
 let out_ramp_20m = v(out)
 wrdata startup_ramp_20m.data out_ramp_20m
+
+* COST OF THE RUN
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -20,5 +20,8 @@ meas tran drift_out pp v(out) from=10m to=20m
 let idd_ua = -1e6*idd
 let drift_mv = 1000*drift_out
 print idd_ua drift_mv
+
+* COST OF THE RUN
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

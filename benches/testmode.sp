@@ -32,5 +32,8 @@ let z_sensor_mohm = z_sensor/1e6
 let z_tester_mohm = z_tester/1e6
 let mismatch_pct = 100*abs(z_tester/z_sensor - 1)
 print z_sensor_mohm z_tester_mohm mismatch_pct
+
+* COST OF THE RUN
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -67,5 +67,8 @@ wrdata thd.data v(out)
 + vsd_follower_1 vsd_follower_2 vsd_follower_3 vsd_follower_4 vsd_follower_5 vsd_follower_6 vsd_follower_7 vsd_follower_8
 + v(xbench.xdut.xbody.xcell1.n) v(xbench.xdut.xbody.xcell2.n) v(xbench.xdut.xbody.xcell3.n) v(xbench.xdut.xbody.xcell4.n) v(xbench.xdut.xbody.xcell5.n) v(xbench.xdut.xbody.xcell6.n) v(xbench.xdut.xbody.xcell7.n) v(xbench.xdut.xbody.xcell8.n)
 + top_1 top_2 top_3 top_4 top_5 top_6 top_7 top_8
+
+* COST OF THE RUN
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -107,6 +107,7 @@ def main():
         "flat_50hz_db": figures["flat_50hz_db"],
         "f_high_hz": figures["f_high_hz"],
         "offset_mv": figures["offset_mv"],
+        "cpu_s": spice.cpu_seconds(),
     }
     for name, value in results.items():
         print(f"{name} = {value:.6e}")

@@ -196,6 +196,7 @@ def main():
             **transistors,
         }
         figures["z10_error_pct"] = 100 * abs(figures["z10_mohm"] / figures["z10_ac_mohm"] - 1)
+        figures["cpu_s"] = spice.cpu_seconds()
     except (spice.SimulationError, measure.RecordError, FitError, channel.ModelError) as error:
         sys.exit(f"Error: {error}")
     for name, value in figures.items():

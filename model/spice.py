@@ -1,6 +1,7 @@
 """Decks of the command benches, which simulate the blocks through signoff's header and netlist."""
 
 import os
+import resource
 import subprocess
 from pathlib import Path
 
@@ -45,6 +46,12 @@ def deck(title, corner, body):
         ".end",
         "",
     ])
+
+
+def cpu_seconds():
+    """Processor time of this process and of every simulation it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run(name, text, folder):
