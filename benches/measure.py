@@ -2,6 +2,7 @@
 """Figures the benches compute from the records that ngspice's wrdata writes."""
 
 import argparse
+import functools
 import math
 import sys
 from pathlib import Path
@@ -20,6 +21,15 @@ def table(path):
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path} is missing")
+    status = path.stat()
+    names, rows = parsed(str(path.resolve()), status.st_mtime_ns, status.st_size)
+    return list(names), rows.copy()
+
+
+@functools.lru_cache(maxsize=8)
+def parsed(path, modified, size):
+    """A record is parsed once however many figures a run takes from it, and again once it changes."""
+    path = Path(path)
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if not lines:
         raise RecordError(f"{path} is empty")
@@ -31,7 +41,7 @@ def table(path):
         raise RecordError(f"{path} has rows of another width than its header of {len(lines[0])} names")
     if not np.all(np.isfinite(rows)):
         raise RecordError(f"{path} holds a value that is not finite")
-    return lines[0], rows
+    return tuple(lines[0]), rows
 
 
 def read(path):
@@ -277,9 +287,19 @@ def parser():
 
 
 def main(arguments=None):
-    options = parser().parse_args(arguments)
+    """Each command of a list joined by --then runs in turn, so a record read by several is parsed once."""
+    words = list(sys.argv[1:] if arguments is None else arguments)
+    commands, start = [], 0
+    for index, word in enumerate(words + ["--then"]):
+        if word == "--then":
+            commands.append(words[start:index])
+            start = index + 1
+    if any(not command for command in commands):
+        parser().error("--then must stand between two commands")
+    every = [parser().parse_args(command) for command in commands]
     try:
-        options.run(options)
+        for options in every:
+            options.run(options)
     except RecordError as error:
         print(f"Error: {error}")
         return 1

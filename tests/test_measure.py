@@ -197,6 +197,38 @@ def test_greatest_fails_on_a_missing_record(tmp_path, capsys):
     assert code == 1 and "missing" in printed and not values
 
 
+
+def test_chained_commands_parse_a_record_once(tmp_path, capsys):
+    time = np.linspace(0, 1, 11)
+    record = write(tmp_path / "c.data", ["time", "v(a)", "v(b)"], [time, 0.5 - time, 2 * time])
+    measure.parsed.cache_clear()
+    code, values, _ = run(["least", record, "--signals", "v(a)", "--name", "low", "--then",
+                           "greatest", record, "--signals", "v(b)", "--name", "high"], capsys)
+    assert code == 0 and values == {"low": pytest.approx(-0.5), "high": pytest.approx(2.0)}
+    assert measure.parsed.cache_info().misses == 1
+
+
+def test_a_changed_record_is_parsed_again(tmp_path, capsys):
+    time = np.linspace(0, 1, 11)
+    record = write(tmp_path / "c.data", ["time", "v(a)"], [time, time])
+    assert run(["greatest", record, "--signals", "v(a)", "--name", "high"], capsys)[1]["high"] == pytest.approx(1.0)
+    write(record, ["time", "v(a)", "v(b)"], [time, 3 * time, time])
+    assert run(["greatest", record, "--signals", "v(a)", "--name", "high"], capsys)[1]["high"] == pytest.approx(3.0)
+
+
+def test_a_failing_command_of_a_chain_fails_the_chain(tmp_path, capsys):
+    time = np.linspace(0, 1, 11)
+    record = write(tmp_path / "c.data", ["time", "v(a)"], [time, time])
+    code, _, printed = run(["greatest", record, "--signals", "v(a)", "--name", "high", "--then",
+                            "least", tmp_path / "absent.data", "--signals", "v(a)", "--name", "low"], capsys)
+    assert code == 1 and "missing" in printed
+
+
+@pytest.mark.parametrize("words", [["--then", "least"], ["least", "x.data", "--signals", "v(a)", "--name", "low", "--then"]])
+def test_a_dangling_then_is_refused(words):
+    with pytest.raises(SystemExit):
+        measure.main(words)
+
 # PHASE MARGIN
 
 def two_pole(frequency, dc_gain=1000.0, first=10.0, second=30e3):
