@@ -9,7 +9,7 @@ PULSE_RUN := build/signoff/pyro.sim.pulse/spec/pulse/tt
 RUN ?= build/signoff/pyro
 CROSSING_BENCHES := ac thd pulse stability startup isolation overload noise cellstep
 
-.PHONY: sim test pytest venv layout layout-view crossings gmid datasheet mdc clean
+.PHONY: sim test pytest venv layout layout-view crossings gmid datasheet mdc ci-cost clean
 
 # Project packages live in a virtual environment, because the distribution's Python may refuse pip.
 venv: $(PYTHON)
@@ -19,8 +19,9 @@ $(PYTHON): requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# Main job: the pulse bench at typical, its figures and a plot of the record.
-sim: venv
+# Main job: the pulse bench at typical, its figures and a plot of the record. The bench simulates the
+# drawn array's extraction, so the array is drawn first.
+sim: venv layout
 	$(SIGNOFF) sim $(CONFIG) pulse --corner tt --out build/signoff/pyro.sim.pulse
 	$(PYTHON) tools/plot_pulse.py $(PULSE_RUN)/pulse.data build/pulse.png --title "signoff sim, pulse bench at tt"
 
@@ -48,7 +49,7 @@ test: pytest layout
 	test $$atten -eq 0 && test $$channel -eq 0
 
 # Shortest benches once at every crossing of the ranges, outside CI.
-crossings: venv
+crossings: venv layout
 	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --out build/crossings --samples 0 -j $$(nproc) \
 	  --corner $$($(PYTHON) tools/crossings.py corners signoff/crossings.toml) > build/crossings.log 2>&1; cat build/crossings.log
 	$(PYTHON) tools/crossings.py table build/crossings.log signoff/crossings.toml \
@@ -65,6 +66,12 @@ datasheet: venv
 # Minimum detectable current at every corner, from the model that a finished run fitted.
 mdc: venv
 	$(PYTHON) model/records.py mdc $(RUN) doc/mdc.md doc/img/mdc.png
+
+# CI cost table from the runs of `make test` and the times that .ci/run recorded.
+ci-cost: venv
+	$(PYTHON) tools/cpu_table.py build/signoff/atten build/signoff/pyro --ci build/ci_time.txt \
+	  --command "make ci-cost" > build/ci_cost.md
+	mv build/ci_cost.md doc/ci_cost.md
 
 gmid: venv
 	$(PYTHON) tools/gmid.py --plot doc/img/gmid.png

@@ -44,7 +44,8 @@ set positive_volts = "$&level_positive"
 set negative_volts = "$&level_negative"
 set silent_volts = "$&level_silent"
 
-tran 50u 540m 0 200u
+* The step may grow to 500 us between the edges, which halves the run and moves return_mv by under 2 uV at tt.
+tran 50u 540m 0 500u
 wrdata isolation.data v(out_positive) v(out_negative) v(out_silent) v(sens_positive) v(sens_negative) v(sens_silent)
 
 * OUTPUT SHIFT IN TEST MODE
