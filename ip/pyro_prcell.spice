@@ -22,7 +22,10 @@ Xlift_source x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps
 Xdrop1 w w x x sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=10 as=5.8 ad=5.8 ps=45.8 pd=45.8
 Xdrop2 g g w w sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=10 as=5.8 ad=5.8 ps=45.8 pd=45.8
 Xgate_sink g nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 2 nA through the two diodes
-Xhold vdd n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=16 as=9.28 ad=9.28 ps=73.28 pd=73.28  $ 2 pF on n, dominant pole of the shift loop
+* The hold capacitor is a MIM plate to vss, bottom plate on vss. Against vdd a supply step moved n
+* and g of all eight cells at once, and n sits only 136 to 426 mV above vss, too low to hold a MOS
+* capacitor in strong inversion.
+Xhold n vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5    $ 2 pF, dominant pole of the shift loop
 
 * CURRENTS FROM THE REFERENCE
 * Ix follows Id^2/If, so Id and If come from stacks of the 2/4 units of the bias lines, which hold
