@@ -22,6 +22,10 @@ OTA_FIT_HZ = (1.0, 1000.0)
 CF_AT_HZ = 100.0
 THD_PEAK_A = 50e-9
 
+# Each rig runs as a deck of its own, because an analysis solves every circuit of its deck and only
+# the first rig needs the 2 s transient.
+DECKS = ("rig", "ota", "channel")
+
 
 class FitError(Exception):
     pass
@@ -162,7 +166,7 @@ def transistor_figures(folder):
     k = above[0]
     edge = np.exp(np.interp(z10 / np.sqrt(2), [magnitude[k], magnitude[k - 1]],
                             [np.log(frequency[k]), np.log(frequency[k - 1])]))
-    log = folder / "blocks.log"
+    log = folder / "channel.log"
     if not log.is_file():
         raise FitError(f"{log} is missing")
     found = re.findall(r"^channel_rms_pa\s*=\s*(\S+)", log.read_text(), re.MULTILINE)
@@ -178,8 +182,9 @@ def transistor_figures(folder):
 def main():
     try:
         corner = spice.Corner()
-        title, body = (spice.ROOT / "model" / "blocks.sp").read_text().split("\n", 1)
-        spice.run("blocks", spice.deck(title, corner, body), corner.folder)
+        for name in DECKS:
+            title, body = (spice.ROOT / "model" / f"{name}.sp").read_text().split("\n", 1)
+            spice.run(name, spice.deck(title, corner, body), corner.folder)
         fitted, checks = parameters(corner.folder, corner.temp)
         fitted.save(corner.folder / "parameters.json")
         transistors = transistor_figures(corner.folder)

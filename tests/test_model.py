@@ -597,7 +597,7 @@ def band_pass(frequency, low=2.0, high=135.0):
 def channel_records(folder, response=band_pass, log="channel_rms_pa = 2.888000e+01\n"):
     frequency = np.logspace(0, 5, 51)
     write_record(folder / "channel.data", ["frequency", "v(out)"], [frequency, response(frequency)])
-    (folder / "blocks.log").write_text("Circuit: Blocks\n\nNo. of Data Rows : 51\n" + log)
+    (folder / "channel.log").write_text("Circuit: Blocks\n\nNo. of Data Rows : 51\n" + log)
 
 
 def test_transistor_figures(tmp_path):
@@ -633,7 +633,7 @@ def test_transistor_figures_refuse_a_missing_response(tmp_path):
 
 def test_transistor_figures_refuse_a_missing_log(tmp_path):
     channel_records(tmp_path)
-    (tmp_path / "blocks.log").unlink()
+    (tmp_path / "channel.log").unlink()
     with pytest.raises((characterise.FitError, measure.RecordError)):
         characterise.transistor_figures(tmp_path)
 

@@ -1,6 +1,6 @@
 # Behavioural model and tester procedure
 
-The behavioural model in `model/channel.py` describes the channel by the equations of its blocks, with every parameter fitted from block simulations at one corner. The model bench (`model/characterise.py`, bench `model` in `signoff/pyro.toml`) runs those simulations through signoff's header and netlist, so the attenuator is its extracted array, and in the same ngspice run it simulates the whole channel's .ac and .noise. It prints the model's figures beside the transistors' and the 10 Hz error that the specification holds to 5 %.
+The behavioural model in `model/channel.py` describes the channel by the equations of its blocks, with every parameter fitted from block simulations at one corner. The model bench (`model/characterise.py`, bench `model` in `signoff/pyro.toml`) runs those simulations through signoff's header and netlist, so the attenuator is its extracted array, and in the same bench run it simulates the whole channel's .ac and .noise. It prints the model's figures beside the transistors' and the 10 Hz error that the specification holds to 5 %.
 
 ## Equations
 
@@ -26,7 +26,7 @@ The buffer's noise is left out, and the model bench prints the channel's own int
 
 ## Parameter extraction
 
-One deck (`model/blocks.sp`) holds three rigs and the channel, each with its own bias block and fixture loads.
+The two rigs and the channel are decks of their own (`model/rig.sp`, `model/ota.sp`, `model/channel.sp`), each with its own bias block and fixture loads, and they run in turn in one bench run. In a single deck every analysis solved all three circuits, and every .ac and .noise repeated their joint operating point through gmin stepping, so a run took 51 to 70 CPU-s a corner against 16 to 24 CPU-s as three decks. Every figure of the bench stayed within 0.1 % of the single deck's at the six corners, and `z10_error_pct` moved by at most 0.002 of a percentage point (`signoff sim signoff/pyro.toml model --samples 0`).
 
 | parameter | rig and analysis |
 |---|---|
@@ -38,7 +38,7 @@ One deck (`model/blocks.sp`) holds three rigs and the channel, each with its own
 | si_white, si_flicker | .noise of the held `sum` current, referred to the sensor current, fitted over 1 Hz to 200 Hz |
 | sv_white, sv_flicker | .noise of the OTA rig, referred to its input |
 
-The sweeps are transient triangles rather than DC sweeps, because ngspice's DC sweep of the chain falls back on gmin stepping at every point. A 51-point sweep took 8 minutes in the full deck at tt, and the two triangles take 36 s. The capacitive current is the half difference of the two halves and drops out of their mean. The fit span is ±0.16 V because beyond about 0.2 V the chain at sf_cold turns away from the tanh law, and a ±0.24 V fit halved the model's THD there.
+The sweeps are transient triangles rather than DC sweeps, because ngspice's DC sweep of the chain falls back on gmin stepping at every point. A 51-point sweep took 8 minutes in the full deck at tt, and the two triangles take 4.5 s in the rig's own deck at tt. The capacitive current is the half difference of the two halves and drops out of their mean. The fit span is ±0.16 V because beyond about 0.2 V the chain at sf_cold turns away from the tanh law, and a ±0.24 V fit halved the model's THD there.
 
 The bench also prints the fit's worst departure from the chain's I-V (`chain_fit_error_pct`), the chain's conductance from the .ac at 1 Hz (`chain_g_ac_ns`) as a check on R, and the channel's own 10 Hz transimpedance, band edge and integrated noise from the same run (`z10_ac_mohm`, `f_high_ac_hz`, `in_rms_ac_pa`).
 
