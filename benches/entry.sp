@@ -4,7 +4,8 @@ Entry into test mode with the sensor quiet and the tester pin at its quiescent c
 Vdd vdd 0 {vdd}
 
 * TEST PIN DRIVE
-* The edge rises over 10 us from the first instant, and settling counts from there.
+* With start at vdd the operating point is the settled test mode. The transient runs with start at 0,
+* so it begins in normal mode and test rises over 10 us from the first instant, where settling counts.
 .param start={vdd} rise=10u
 Vtest tdrive 0 pwl(0 {start} {rise} {vdd})
 Isens 0 sens 0
