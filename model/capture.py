@@ -10,7 +10,7 @@ import spice  # noqa: E402
 import tester  # noqa: E402
 
 RECORD_STEP_S = 100e-6
-MAX_STEP_S = 50e-6
+MAX_STEP_S = 100e-6       # against 50 us, it moves gain_error_pct at tt from 0.4520 to 0.4513 % at two thirds of the cost
 
 TITLE = "Four-tone test-mode capture for the tester's procedure, with the .ac transimpedance of the same channel"
 
