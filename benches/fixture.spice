@@ -1,11 +1,11 @@
 .include ../ip/pyro_channel.spice
 
-.subckt fixture vdd sens tin tdrive out
-Xloads vdd sens tin tdrive test out iref fixture_loads
+.subckt fixture vdd sens tin tdrive out cload=10p
+Xloads vdd sens tin tdrive test out iref fixture_loads cload={cload}
 Xdut vdd 0 iref sens tin test out pyro_channel
 .ends
 
-.subckt fixture_loads vdd sens tin tdrive test out iref
+.subckt fixture_loads vdd sens tin tdrive test out iref cload=10p
 
 * REFERENCE
 * The bench reference draws on the channel's own supply and needs about 0.2 V across it, so it
@@ -18,5 +18,5 @@ Csens sens 0 100p     $ PVDF film
 Ctin tin 0 2p         $ tester pin pad
 Rtest tdrive test 10k $ tester driver
 Ctest test 0 2p
-Cadc out 0 10p        $ ADC sampling capacitor
+Cadc out 0 {cload}    $ ADC sampling capacitor
 .ends

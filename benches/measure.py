@@ -108,6 +108,33 @@ def thd(time, signal, frequency, orders=9):
     return 100 * math.sqrt(float(np.sum(amplitudes[1:] ** 2))) / amplitudes[0], amplitudes[0]
 
 
+def sample_instants(time, interval, delay, frequency):
+    """The instants of the last whole signal period of samples, one each interval at delay into it."""
+    count = round(1 / (frequency * interval))
+    if count < 4 or not math.isclose(count * interval * frequency, 1, rel_tol=1e-6):
+        raise RecordError(f"an interval of {interval:g} s does not divide the period of {1 / frequency:g} s "
+                          "into whole samples")
+    last = math.floor((time[-1] - delay) / interval + 1e-9)
+    instants = delay + interval * np.arange(last - count + 1, last + 1)
+    if instants[0] < time[0]:
+        raise RecordError(f"the record lasts {time[-1] - time[0]:g} s, too short for {count} samples")
+    return instants
+
+
+def sampled_gain(held, reference, orders=9):
+    """Gain error in percent of the held samples against the reference samples, from the complex
+    fundamentals of one period, and the THD in percent of the held samples."""
+    held_spectrum = np.fft.rfft(held) / len(held)
+    reference_spectrum = np.fft.rfft(reference) / len(reference)
+    if orders >= len(held_spectrum):
+        raise RecordError(f"{len(held)} samples a period cannot resolve {orders} harmonics")
+    if abs(reference_spectrum[1]) <= 0 or abs(held_spectrum[1]) <= 0:
+        raise RecordError("the samples have no fundamental")
+    error = 100 * abs(held_spectrum[1] / reference_spectrum[1] - 1)
+    distortion = 100 * math.sqrt(float(np.sum(np.abs(held_spectrum[2:orders + 1]) ** 2))) / abs(held_spectrum[1])
+    return error, distortion
+
+
 def settling(time, signal, level, band):
     """The last time the signal stands more than band away from level; the end of a record that ends outside."""
     outside = np.abs(signal - level) > band
@@ -169,6 +196,16 @@ def command_thd(options):
     value, fundamental = thd(time, pick(vectors, options.signal, options.record).real, options.frequency, options.orders)
     show(options.name, value)
     show(options.name_amplitude, 1000 * fundamental)
+
+
+def command_sampled(options):
+    time, vectors = read(options.record)
+    instants = sample_instants(time, options.interval, options.delay, options.frequency)
+    held = np.interp(instants, time, pick(vectors, options.held, options.record).real)
+    reference = np.interp(instants, time, pick(vectors, options.reference, options.record).real)
+    error, distortion = sampled_gain(held, reference, options.orders)
+    show(options.name_gain, error)
+    show(options.name_thd, distortion)
 
 
 def command_settle(options):
@@ -237,6 +274,18 @@ def parser():
     distortion.add_argument("--name", required=True)
     distortion.add_argument("--name-amplitude", required=True, help="fundamental amplitude in mV")
     distortion.set_defaults(run=command_thd)
+
+    samples = commands.add_parser("sampled", help="gain error and THD of held samples over the last period")
+    samples.add_argument("record")
+    samples.add_argument("--held", required=True, help="the sampling capacitor")
+    samples.add_argument("--reference", required=True, help="the output it is compared with")
+    samples.add_argument("--interval", type=float, required=True, help="sampling interval in s")
+    samples.add_argument("--delay", type=float, required=True, help="instant of the held level within the interval")
+    samples.add_argument("--frequency", type=float, required=True)
+    samples.add_argument("--orders", type=int, default=9)
+    samples.add_argument("--name-gain", required=True, help="gain error in percent")
+    samples.add_argument("--name-thd", required=True, help="THD of the held samples in percent")
+    samples.set_defaults(run=command_sampled)
 
     settle = commands.add_parser("settle", help="worst time in ms to stay within a band of an operating point")
     settle.add_argument("records", nargs="+", help="records of the runs, each with its own vector names")

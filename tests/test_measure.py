@@ -110,6 +110,58 @@ def test_thd_needs_one_whole_period():
         measure.thd(time, np.sin(2 * math.pi * 10 * time), 10)
 
 
+# HELD SAMPLES
+
+def held_record(tmp_path, gain=1.0, lag=0.0, second=0.0, end=0.1305):
+    """Held levels at 101.5 us into every millisecond, the reset level of 0.9 V in between, and a start-up
+    in the first 20 ms that the held channel alone shows."""
+    starts = np.arange(0, end, 1e-3)
+    time = np.sort(np.concatenate([starts, starts + 101e-6, starts + 102e-6, starts + 103e-6]))
+    time = time[time <= end]
+    phase = 2 * math.pi * 10 * time
+    reference = 0.9 + 0.2 * np.sin(phase)
+    held = 0.9 + gain * 0.2 * np.sin(phase - lag) + second * np.sin(2 * phase) + 0.3 * (time < 0.02)
+    between = ~np.isclose(time % 1e-3, 101e-6, atol=1e-9) & ~np.isclose(time % 1e-3, 102e-6, atol=1e-9)
+    held[between] = 0.9
+    return write(tmp_path / "sampling.data", ["time", "v(hold)", "v(out)"], [time, held, reference])
+
+
+def sampled(record, capsys, interval=1e-3):
+    return run(["sampled", record, "--held", "v(hold)", "--reference", "v(out)", "--interval", interval,
+                "--delay", 101.5e-6, "--frequency", 10, "--name-gain", "gain_error_pct", "--name-thd", "thd_pct"], capsys)
+
+
+def test_sampled_gain_and_distortion_of_known_samples(tmp_path, capsys):
+    code, values, _ = sampled(held_record(tmp_path, gain=0.9, second=0.009), capsys)
+    assert code == 0
+    assert values["gain_error_pct"] == pytest.approx(10.0, abs=0.01)
+    assert values["thd_pct"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_sampled_gain_counts_a_lag(tmp_path, capsys):
+    code, values, _ = sampled(held_record(tmp_path, lag=0.05), capsys)
+    assert code == 0
+    assert values["gain_error_pct"] == pytest.approx(200 * math.sin(0.025), abs=0.01)
+    assert values["thd_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_sampled_needs_a_whole_period(tmp_path, capsys):
+    code, values, printed = sampled(held_record(tmp_path, end=0.09), capsys)
+    assert code == 1 and "too short" in printed and not values
+
+
+def test_sampled_needs_whole_samples_a_period(tmp_path, capsys):
+    code, values, printed = sampled(held_record(tmp_path), capsys, interval=3e-3)
+    assert code == 1 and printed.startswith("Error:") and not values
+
+
+def test_sampled_fails_on_a_missing_vector(tmp_path, capsys):
+    record = held_record(tmp_path)
+    code, values, printed = run(["sampled", record, "--held", "v(cap)", "--reference", "v(out)", "--interval", 1e-3,
+                                 "--delay", 101.5e-6, "--frequency", 10, "--name-gain", "g", "--name-thd", "t"], capsys)
+    assert code == 1 and "no vector v(cap)" in printed and not values
+
+
 # SETTLING, DEVIATION AND LOWEST LEVEL
 
 def settle_case(tmp_path, final_offsets):
