@@ -212,7 +212,11 @@ def command_sampled(options):
     time, vectors = read(options.record)
     instants = sample_instants(time, options.interval, options.delay, options.frequency)
     held = np.interp(instants, time, pick(vectors, options.held, options.record).real)
-    reference = np.interp(instants, time, pick(vectors, options.reference, options.record).real)
+    record = options.reference_record or options.record
+    reference_time, reference_vectors = read(record)
+    if not (reference_time[0] <= instants[0] and instants[-1] <= reference_time[-1]):
+        raise RecordError(f"{record} does not cover the samples from {instants[0]:g} s to {instants[-1]:g} s")
+    reference = np.interp(instants, reference_time, pick(reference_vectors, options.reference, record).real)
     error, distortion = sampled_gain(held, reference, options.orders)
     show(options.name_gain, error)
     show(options.name_thd, distortion)
@@ -289,6 +293,7 @@ def parser():
     samples.add_argument("record")
     samples.add_argument("--held", required=True, help="the sampling capacitor")
     samples.add_argument("--reference", required=True, help="the output it is compared with")
+    samples.add_argument("--reference-record", help="the record of the reference, if not the held samples' own")
     samples.add_argument("--interval", type=float, required=True, help="sampling interval in s")
     samples.add_argument("--delay", type=float, required=True, help="instant of the held level within the interval")
     samples.add_argument("--frequency", type=float, required=True)

@@ -145,6 +145,29 @@ def test_sampled_gain_counts_a_lag(tmp_path, capsys):
     assert values["thd_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
+def reference_record(tmp_path, gain=1.0, end=0.1305):
+    """The static run's output alone, on a time grid of its own."""
+    time = np.linspace(0, end, 2611)
+    return write(tmp_path / "static.data", ["time", "v(out)"], [time, 0.9 + gain * 0.2 * np.sin(2 * math.pi * 10 * time)])
+
+
+@pytest.mark.parametrize("held_gain, reference_gain", [(0.9, 1.0), (1.0, 0.9)])
+def test_sampled_reads_its_reference_from_another_record(tmp_path, capsys, held_gain, reference_gain):
+    code, values, _ = run(["sampled", held_record(tmp_path, gain=held_gain), "--held", "v(hold)", "--reference", "v(out)",
+                           "--reference-record", reference_record(tmp_path, gain=reference_gain), "--interval", 1e-3,
+                           "--delay", 101.5e-6, "--frequency", 10, "--name-gain", "gain_error_pct", "--name-thd", "thd_pct"],
+                          capsys)
+    assert code == 0
+    assert values["gain_error_pct"] == pytest.approx(100 * abs(held_gain / reference_gain - 1), abs=0.01)
+
+
+def test_sampled_refuses_a_reference_record_that_ends_early(tmp_path, capsys):
+    code, values, printed = run(["sampled", held_record(tmp_path), "--held", "v(hold)", "--reference", "v(out)",
+                                 "--reference-record", reference_record(tmp_path, end=0.1), "--interval", 1e-3,
+                                 "--delay", 101.5e-6, "--frequency", 10, "--name-gain", "g", "--name-thd", "t"], capsys)
+    assert code == 1 and "does not cover" in printed and not values
+
+
 def test_sampled_needs_a_whole_period(tmp_path, capsys):
     code, values, printed = sampled(held_record(tmp_path, end=0.09), capsys)
     assert code == 1 and "too short" in printed and not values
