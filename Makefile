@@ -58,6 +58,7 @@ crossings: venv layout
 # Results table and plots of the datasheet from one finished run, by default the last signoff run.
 datasheet: venv
 	$(PYTHON) tools/datasheet.py table $(RUN)/spec/values.csv $(CONFIG) --into doc/datasheet.md README.md
+	$(PYTHON) tools/datasheet.py levels $(RUN) $(CONFIG) --into doc/datasheet.md
 	$(PYTHON) tools/datasheet.py transimpedance $(RUN)/spec/ac $(CONFIG) doc/img/transimpedance.png
 	$(PYTHON) tools/plot_pulse.py $(RUN)/spec/pulse/tt/pulse.data doc/img/pulse.png \
 	  --title "signoff run signoff/pyro.toml, pulse bench at tt, extracted array"

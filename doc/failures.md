@@ -149,3 +149,66 @@ The first test program forced four tones of 10 nA at 2, 10, 50 and 150 Hz, and t
 
 - Cause: the tones add up to 40 nA peak, where the chain's tanh law already expands the gain. The same capture with 1 nA tones read 0.05 %. The 150 Hz tone also sat on the third harmonic of 50 Hz.
 - Fix: tones of 5 nA, 20 nA peak in all, and 140 Hz in place of 150 Hz. The gain error fell to 0.3 to 0.6 % over the six corners.
+
+## Supply step through the cells' hold capacitors
+
+A 100 mV supply step in 1 us moved the output by 10.6 mV going up and 14.5 mV coming back at tt, about a 3.7 nA sensor pulse, and supply rejection at 1 kHz was 18.5 dB (rejection bench on the old cell, `signoff sim signoff/pyro.toml rejection --corner tt --samples 0`).
+
+- Cause: each cell's 2 pF hold capacitor was an lvt PMOS from the drain-shift node n to vdd, so a supply step landed almost 1:1 on n and g of all eight cells at once.
+- Fix: the hold capacitor is a 31.5 um square MIM plate from n to vss. A MOS capacitor to vss was ruled out because n sits only 136 mV to 426 mV above vss, too low for strong inversion. The same bench reads 1.12 mV and 39.1 dB at tt. A 4 pF plate gave 36.7 dB at fs_hot against 37.4 dB with 2 pF, so the rest of the 1 kHz coupling does not pass through the hold capacitor.
+
+## Samples of a 10 pF sampling load 12 % low
+
+A 10 pF capacitor that tracks out for 100 us of every millisecond and is reset to vdd/2 between samples held samples 12.1 % low in gain at tt, with 9.6 % THD (sampling bench on the old buffer, `signoff sim signoff/pyro.toml sampling --corner tt --samples 0`). The buffer's output resistance was 2.30 MOhm at tt and at sf_cold.
+
+- Cause: the buffer's single 20 nA source unit slews 10 pF at about 2 V/ms, so the kick from vdd/2 does not settle within the track time.
+- Fix: the buffer is four equal slices, each an lvt follower of 40/2 and one 2/4 source unit, 80 nA in all at 1 nA a square. The output resistance is 0.51 to 0.59 MOhm over the corners, and the sampled gain is within 0.4 % of the static load. The lower density also keeps the follower's VSG, and so the top of the swing, below its former level.
+
+## Integration noise in the held samples
+
+With ngspice's default tolerances the held samples carried about 1 mV of integration noise, as large as the settling error under test. At sf_cold the gain error read anywhere from 0.008 % to 0.64 % as the largest step, the integration method or one tolerance alone was changed.
+
+- Cause: the truncation-error control lets the step grow across the hold phase, and each sample's value depended on where the steps fell around the switch edges.
+- Fix: the sampling bench sets reltol=1e-4 and trtol=1 together. Tighter runs read 0.408 % (largest step 25 us) and 0.439 % (reltol 2e-5) against 0.404 %, so the bench may read about 0.04 points low.
+
+## Sampled-load bench at 250 to 360 CPU-s a corner
+
+The first sampling bench sampled two channels from the start of a 130 ms transient, a static and a sampled one, and took 218 to 360 CPU-s a corner. At six corners it alone would have taken a sixth of the CI budget.
+
+- Cause: both channels shared the small steps of 130 samples at the tight tolerances above, on a matrix twice the size of one channel.
+- Fix: one channel runs twice. First its 10 pF stays on the closed track switch, which is the static load, and then the switches sample from 28 ms. Each sample starts from the reset level, so the analysed period from 30 ms holds the same levels (0.380 % against 0.378 % gain error at sf_cold). A run takes 79 to 115 CPU-s (`signoff sim signoff/pyro.toml sampling --corner tt,ss_cold,ff_hot,fs_hot,ss_hot,sf_cold --samples 0 -j 8`).
+
+## Output resistance not measured from a one-point sweep
+
+The first sampling deck took the output resistance from `ac lin 1 10 10`, and the measure at 10 Hz reported that 10 Hz lay out of its interval, so the run failed.
+
+- Cause: ngspice's `meas ... find ... at=` needs the instant inside a sweep of more than one point.
+- Fix: `ac dec 10 5 20`, as the other decks sweep.
+
+## Model bench at 51 to 70 CPU-s a corner
+
+The model bench ran twelve times a CI run (six corners and the planted Cf fault) at 51 to 70 CPU-s a run.
+
+- Cause: the two rigs and the channel sat in one deck, so the 2 s triangle transient solved all three circuits, and every .ac and .noise repeated their joint operating point, which needed dynamic gmin stepping each time (seven times, about 5.5 s each at tt).
+- Fix: each rig and the channel is a deck of its own in the same bench run, 16 to 24 CPU-s a run, with every figure within 0.1 % of before.
+
+## Entry settling read as a figure without its unit
+
+The first run of the entry bench gave the test_entry row as "not measured".
+
+- Cause: signoff takes a figure far under its limit (0.34 ms against 20 ms) as one that may lack its unit's prefix.
+- Fix: the bench lists settle_ms in `as_printed`.
+
+## CI at 22,000 CPU-s
+
+One CI run took about 22,000 CPU-s, three hours on 2 cores. The thd bench alone ran 186 times a run at 300 ms of transient, and the ac bench 186 times for its mismatch rows.
+
+- Cause: only the last 100 ms of the thd transient was measured, at a 50 us step, and each mismatch sample of z10 paid for a run of its own.
+- Fix: the thd transient is 130 ms from its checked operating point at a 100 us step, which gives the same figures to four digits at a third of the cost, and the same run takes z10 from a one-point .ac before it, so the mismatch rows on z10 read the thd bench. The model bench is split and the sampled-load bench runs one channel, as above. doc/ci_cost.md holds every bench's cost.
+
+## Bench cost line broke the standalone deck
+
+Every deck prints its own processor time through `shell sh $ROOT/tools/cpu_seconds.sh`, which signoff fills in. Run from the benches folder, the standalone deck stopped with "ROOT: no such variable".
+
+- Cause: ngspice reads $ROOT as a variable of its own control language.
+- Fix: the benches folder's .spiceinit sets ROOT to the project folder with setcs. With a plain `set` the shell command still did not find it.
