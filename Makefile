@@ -7,7 +7,7 @@ LAYOUT := build/gds/pyro_atten.gds
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 PULSE_RUN := build/signoff/pyro.sim.pulse/spec/pulse/tt
 RUN ?= build/signoff/pyro
-CROSSING_BENCHES := ac thd pulse stability startup isolation overload noise cellstep
+CROSSING_BENCHES := ac thd pulse stability startup isolation overload noise cellstep rejection entry sampling
 
 .PHONY: sim test pytest venv layout layout-view crossings gmid datasheet mdc ci-cost clean
 

@@ -6,12 +6,15 @@ rows and the plan, and who worked cases by hand from the PDK's model cards. A se
 later added case R2-1. The first transistor channel was then reviewed at the crossings of the
 specification's ranges, in mismatch and across a mode change, which added cases R3-1 to R3-6. Each
 finding below is a case that failed, against the plan as first written (DR and R2) or against the first
-cut (R3). The last column names the bench and figure, or the recorded run, that covers it now. Severity
+cut (R3). The finished channel was reviewed again for what a chip needs of it (R4-1 to R4-6), and the plan
+for drawing every leaf and for the delta-sigma output was reviewed before that work (R5-1 to R5-5). The
+last column names the bench and figure, or the recorded run, that covers it now. Severity
 S means a binding row fails or the circuit does not work as planned, and M means margin is gone, a row
 can pass vacuously, or silicon carries a risk that no bench sees.
 
 Figures come from the transistor schematics. "signoff run" is ``signoff run signoff/pyro.toml`` and
-"sim" is ``signoff sim signoff/pyro.toml``. Figures in rows DR1 to R2-1 are those of the first cut, before
+"sim" is ``signoff sim signoff/pyro.toml``. Figures in rows R4-1 to R5-5 marked "signoff run" come from the
+clean-clone CI run that doc/ci_cost.md names, with the attenuator array extracted. Figures in rows DR1 to R2-1 are those of the first cut, before
 the repairs of R3-1 to R3-3 changed the cell, the bias lines and the test mux.
 
 .. list-table::
@@ -182,3 +185,112 @@ the repairs of R3-1 to R3-3 changed the cell, the bias lines and the test mux.
        (out_min_v, out_max_v) at every corner, and the README gives the quiescent level at each
        corner.
      - thd bench figures at every corner, and the crossings run (doc/crossings.md).
+   * - R4-1
+     - The buffer's 20 nA source left 2.30 MOhm of output resistance at tt and at sf_cold (the .ac of the
+       sampling bench did not reproduce the review's 4.9 MOhm at sf_cold). A 10 pF capacitor that
+       tracks out for 100 us of every millisecond and is reset to vdd/2 between samples held samples
+       12.1 % low in gain with 9.6 % THD at tt (sampling bench on the old buffer, sim sampling --corner
+       tt), because the kick did not settle within the track time. The datasheet gave no output
+       resistance and no allowed sampled load.
+     - S for a sampling load, M for the static 10 pF
+     - The buffer is four equal slices, each an lvt follower of 40/2 with its body on out and one 2/4
+       source unit, 80 nA at 1 nA a square. The datasheet gives the output resistance and the sampled
+       load that the bench covers (10 nF/s with 10 us of track time a pF).
+     - Project rows on the sampling bench at every corner, which runs one channel with its 10 pF first
+       static and then sampled: sampled_gain (at most 1 %) 0.380 % at sf_cold, sampled_thd (at most
+       5 %) 2.21 % at fs_hot, buffer_output_resistance (at most 1 MOhm) 0.588 MOhm at ss_hot (signoff
+       run). The stretch supply row keeps 4.8 % of margin (0.571 uA against 0.6 uA), because the
+       repair adds 59 nA.
+   * - R4-2
+     - Each cell's 2 pF hold capacitor was an lvt PMOS from n to vdd, so a 100 mV supply step in 1 us
+       moved the output by 10.6 mV going up and 14.5 mV coming back at tt, and the supply rejection at
+       1 kHz was 18.5 dB (rejection bench on the old cell, sim rejection --corner tt).
+     - M
+     - A 31.5 um square MIM plate from n to vss. n sits 136 mV to 426 mV above vss, too low to keep a
+       MOS capacitor to vss in strong inversion.
+     - Project rows on the rejection bench at every corner: supply_step (at most 2 mV) 1.34 mV at
+       ff_hot and ss_hot, supply_rejection_10hz (at least 40 dB) 51.5 dB at sf_cold,
+       supply_rejection_1khz (at least 30 dB) 37.2 dB at fs_hot, which keeps 24 %, less than a quarter
+       (signoff run). A 4 pF plate gave 36.7 dB at fs_hot, so the rest of that coupling does not pass
+       through the hold capacitor. shift_loop_overshoot reads 3.34 % at worst (ss_hot).
+   * - R4-3
+     - No bench showed the output on entering test mode, and the tester was given no settling time.
+     - M
+     - The entry bench raises test through the fixture's 10 kOhm from the normal-mode operating point,
+       with the sensor quiet and the tester pin at 0 A, and measures the time until out stays within
+       2 mV of the level of a test-mode operating point. The datasheet gives the tester that time and
+       a wait of 1 ms.
+     - Project row test_entry (at most 20 ms) on the entry bench at every corner: 0.515 ms at fs_hot
+       (signoff run).
+   * - R4-4
+     - The README's design notes gave a z10 spread of 2.5 % sigma at tt while its table gave 3.05 %, and
+       the datasheet's pin table gave a swing of 0.25 V either way, which no run showed.
+     - M
+     - Prose figures in the README and the datasheet name the run that made them. The datasheet's
+       output levels are generated from the pulse and thd benches of the run (quiescent level, least
+       and greatest output over the full-scale sine, room below vdd), and the pin table gives their
+       span, 0.30 V to 1.38 V.
+     - ``make datasheet`` (tools/datasheet.py table and levels) on the signoff run, with its tests in
+       tests/test_datasheet.py.
+   * - R4-5
+     - The transimpedance scales as 1/iref, and the datasheet gave no tolerance for the reference
+       current, so the 20 % margin of the lowest mismatch sample had to cover it unstated.
+     - M
+     - The reference bench runs the channel with the bench reference at 90 nA and 110 nA. The datasheet
+       gives the exponent of z10 in iref and a reference tolerance of 10 %.
+     - Project rows transimpedance_reference_low and _high (2.5 to 6.5 MOhm) at every corner: 2.91 MOhm
+       at sf_cold and 110 nA to 5.04 MOhm at fs_hot and 90 nA, exponent -0.946 (fs_hot) to -1.001
+       (ss_cold). Scaled by it, every mismatch sample stays in the window from 72 nA to 119 nA
+       (signoff run).
+   * - R4-6
+     - ``make sim`` in a fresh clone stopped with "layout of pyro_atten: there is no file
+       build/gds/pyro_atten.gds", because the main job's target did not draw what it simulates, and CI
+       ran only ``make test``.
+     - M
+     - ``make sim`` and ``make crossings`` draw the array first, and .ci/run runs ``make sim`` before
+       ``make test``.
+     - .ci/run on a clean clone.
+   * - R5-1
+     - At about 9 us a device and a step, 8192 modulator periods on transistors take about 26 minutes
+       and 100 ms of the whole readout 51 to 98 minutes, and a 0.25 s record cannot resolve the 2 Hz
+       edge.
+     - S
+     - The plan times a 64-period run first, keeps short transistor records in CI, and takes the band
+       rows from a behavioural modulator fitted to them, with the long records as make targets. This
+       is the delta-sigma work's, which is not built yet.
+     - signoff/pending, item delta_sigma.
+   * - R5-2
+     - CI took 1505 s to 1733 s of the 30 minutes on 8 cores and about 22,000 CPU-s, three hours on
+       2 cores. The thd rows alone were 186 runs of a 300 ms transient, and split fingers and drawn
+       leaves would make each run dearer.
+     - S
+     - Every bench prints its own processor time, and doc/ci_cost.md adds them up over a CI run. The thd
+       transient is 130 ms from its checked operating point at a 100 us step (1.9055 % against 1.9054 %
+       THD at tt, and 3.0782 % against 3.0781 % for the worst mismatch sample at fs_hot, against the
+       300 ms deck), and the same run gives the z10 of the mismatch rows. The model bench runs its two
+       rigs and the channel as decks of their own (3.1 times cheaper, figures within 0.1 %), the
+       isolation and capture benches let their step grow, and the sampling bench runs one channel
+       twice. No row, corner or sample was dropped.
+     - doc/ci_cost.md: one CI run took 5787 CPU-s and 853 s on 8 cores, the bench runs 5623 CPU-s of
+       it, the thd bench 2419 (signoff run). .ci/run prints both times.
+   * - R5-3
+     - With the modulator's DAC on vdd, the words would see -33 dB to -24 dB of supply rejection.
+     - S
+     - The plan takes the DAC levels from a PTAT Vfs made from the reference. This is the delta-sigma
+       work's, which is not built yet. The supply-step and supply-rejection rows exist now for out.
+     - signoff/pending, item delta_sigma; rejection bench on out.
+   * - R5-4
+     - A sinc3 by 64 on a stream of plus or minus one spans one value more than 19 bits hold, so a
+       positive overload wraps to negative full scale.
+     - S
+     - The plan gives the decimator a 20-bit word that saturates with an overload flag, and a bench of
+       at least 192 ones and 192 zeros. This is the delta-sigma work's, which is not built yet.
+     - signoff/pending, item delta_sigma.
+   * - R5-5
+     - The modulator's sampling capacitor returns into vrep the charge it takes from out, so a 20 nA
+       replica would give 1.4 % to 2.3 % of gain error and carry kicks into the channel's vcm.
+     - S
+     - The plan runs the replica at the repaired buffer's density from its own vcm diode, decoupled by
+       a MIM. This is the delta-sigma work's, which is not built yet. The repaired buffer's slices are
+       what the replica repeats.
+     - signoff/pending, item delta_sigma; the sampling bench on out.

@@ -102,7 +102,7 @@ def markdown(table, ci, command):
     benches = sum(row["total"] for row in table)
     lines += ["", f"The bench runs take {benches:.0f} CPU-s in all."]
     if ci:
-        lines.append(f"The whole CI run (`make test` under .ci/run) took {ci['cpu_s']:.0f} CPU-s and "
+        lines.append(f"The whole CI run (`make sim` and `make test` under .ci/run) took {ci['cpu_s']:.0f} CPU-s and "
                      f"{ci['wall_s']:.0f} s of wall time on {ci['cores']:.0f} cores.")
     lines += ["", f"Made by `{command}`.", ""]
     return "\n".join(lines)

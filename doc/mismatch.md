@@ -1,6 +1,6 @@
 # Mismatch records
 
-These runs use the kit's mismatch models with fixed seeds. The sections on the 200 offset samples, the transimpedance and the THD were run on the schematic with junction areas and estimated wire loads, before the attenuator was drawn. The last section repeats the transimpedance and THD rows with the extracted array. CI runs the same benches in fewer samples (the offset row in 30 samples at tt, ss_cold and ff_hot, and the gain and THD rows in 30 samples at every corner of signoff/pyro.toml).
+These runs use the kit's mismatch models with fixed seeds. The sections on the 200 offset samples, the transimpedance and the THD were run on the schematic with junction areas and estimated wire loads, before the attenuator was drawn. The last section repeats the transimpedance and THD rows with the extracted array. All of them predate the cells' MIM hold capacitor and the four-slice buffer, which also changed which device each sample's draws fall on, so the README's table gives the current figures. CI runs the same benches in fewer samples (the offset row in 30 samples at tt, ss_cold and ff_hot, and the gain and THD rows in 30 samples at every corner of signoff/pyro.toml, both now from the thd bench).
 
 ## Output offset in 200 samples
 
