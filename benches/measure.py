@@ -4,6 +4,7 @@
 import argparse
 import functools
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -74,6 +75,26 @@ def read_level(path):
     if len(rows) != 1:
         raise RecordError(f"{path} is not one named row")
     return dict(zip(names[1:], rows[0, 1:]))
+
+
+PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
+
+
+def printed(path, name):
+    """The one value that a log gives under a name, as ngspice's print and meas and the bench scripts write it."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    found = [value for key, value in PRINTED.findall(path.read_text(errors="replace")) if key == name]
+    if len(found) != 1:
+        raise RecordError(f"{path} gives {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RecordError(f"{path} gives {name} as {found[0]}, not a number") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{path} gives {name} as {found[0]}")
+    return value
 
 
 def pick(vectors, name, path):

@@ -1,6 +1,5 @@
 """The model bench, which fits the model from block simulations and holds it against the channel's .ac."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -167,15 +166,7 @@ def transistor_figures(folder):
     edge = np.exp(np.interp(z10 / np.sqrt(2), [magnitude[k], magnitude[k - 1]],
                             [np.log(frequency[k]), np.log(frequency[k - 1])]))
     log = folder / "channel.log"
-    if not log.is_file():
-        raise FitError(f"{log} is missing")
-    found = re.findall(r"^channel_rms_pa\s*=\s*(\S+)", log.read_text(), re.MULTILINE)
-    if len(found) != 1:
-        raise FitError(f"{log} does not give channel_rms_pa once")
-    try:
-        noise = float(found[0])
-    except ValueError:
-        raise FitError(f"{log} gives channel_rms_pa as {found[0]}") from None
+    noise = measure.printed(log, "channel_rms_pa")
     return {"z10_ac_mohm": z10 / 1e6, "f_high_ac_hz": edge, "in_rms_ac_pa": noise}
 
 

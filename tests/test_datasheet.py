@@ -258,14 +258,14 @@ def test_levels_refuse_a_quiescent_level_outside_the_swing(tmp_path):
 
 
 def test_levels_fail_without_a_corner_run(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="missing"):
+    with pytest.raises(datasheet.measure.RecordError, match="missing"):
         datasheet.levels(level_runs(tmp_path, ["tt", "slow"]), CONFIG, "abc1234")
 
 
 def test_levels_fail_on_a_garbled_log(tmp_path):
     run = level_runs(tmp_path, ["tt", "slow", "fast"])
     (run / "spec" / "thd" / "slow" / "post.log").write_text("out_min_v = low\nout_max_v = 1.2\n")
-    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+    with pytest.raises(datasheet.measure.RecordError, match="not a number"):
         datasheet.levels(run, CONFIG, "abc1234")
 
 

@@ -390,3 +390,26 @@ def test_margin_fails_on_a_reversed_probe(tmp_path, capsys):
     code, values, printed = run(["margin", "--voltage", voltage, "--current", current, "--x", "v(y)", "--y", "v(x)",
                                  "--probe", "i(vprobe)", "--name", "pm_deg", "--name-crossing", "crossing_khz"], capsys)
     assert code == 1 and printed.startswith("Error:") and not values
+
+
+# PRINTED FIGURES
+
+def test_printed_reads_meas_and_print_lines(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("base_small          =  9.425457e-01 from=  8.0e-03 to=  1.0e-02\ncpu_s = 3.07\n")
+    assert measure.printed(log, "base_small") == pytest.approx(0.9425457)
+    assert measure.printed(log, "cpu_s") == pytest.approx(3.07)
+
+
+@pytest.mark.parametrize("text, message", [("cpu_s = 1\ncpu_s = 2\n", "2 times"), ("other = 1\n", "0 times"),
+                                           ("cpu_s = fast\n", "not a number"), ("cpu_s = nan\n", "cpu_s as nan")])
+def test_printed_refuses_anything_but_one_number(tmp_path, text, message):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(measure.RecordError, match=message):
+        measure.printed(log, "cpu_s")
+
+
+def test_printed_fails_on_a_missing_log(tmp_path):
+    with pytest.raises(measure.RecordError, match="missing"):
+        measure.printed(tmp_path / "run.log", "cpu_s")

@@ -614,7 +614,7 @@ def test_transistor_figures(tmp_path):
 @pytest.mark.parametrize("log", ["", "channel_rms_pa = 28.8\nchannel_rms_pa = 28.9\n"])
 def test_transistor_figures_refuse_a_log_without_one_rms(tmp_path, log):
     channel_records(tmp_path, log=log)
-    with pytest.raises(characterise.FitError, match="channel_rms_pa"):
+    with pytest.raises(measure.RecordError, match="channel_rms_pa"):
         characterise.transistor_figures(tmp_path)
 
 
@@ -640,7 +640,7 @@ def test_transistor_figures_refuse_a_missing_log(tmp_path):
 
 def test_transistor_figures_refuse_a_garbled_rms(tmp_path):
     channel_records(tmp_path, log="channel_rms_pa = 2.8x8e+01\n")
-    with pytest.raises(characterise.FitError):
+    with pytest.raises(measure.RecordError, match="not a number"):
         characterise.transistor_figures(tmp_path)
 
 

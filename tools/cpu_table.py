@@ -7,7 +7,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-CPU = re.compile(r"^cpu_s = (\S+)\s*$", re.MULTILINE)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
 POINT = re.compile(r"^(?P<corner>\w+?)(?:_sample_(?P<sample>\d+))?$")
 LOGS = ("run.log", "command.log")
 
@@ -34,15 +36,9 @@ def runs(folder):
         match = POINT.match(point)
         if not match:
             raise CostError(f"{log.parent} is not named CORNER or CORNER_sample_N")
-        values = CPU.findall(log.read_text(errors="replace"))
-        if len(values) != 1:
-            raise CostError(f"{log} prints cpu_s {len(values)} times, not once")
-        try:
-            seconds = float(values[0])
-        except ValueError:
-            raise CostError(f"{log} prints cpu_s = {values[0]}, not a number") from None
+        seconds = measure.printed(log, "cpu_s")
         if not seconds > 0:
-            raise CostError(f"{log} prints cpu_s = {values[0]}, which is no processor time")
+            raise CostError(f"{log} prints cpu_s = {seconds:g}, which is no processor time")
         found.append((fault, bench, match["corner"], match["sample"], seconds))
     if not found:
         raise CostError(f"{folder} holds no bench run that printed cpu_s")
@@ -117,7 +113,7 @@ def main(arguments=None):
     try:
         table = [row for folder in options.runs for row in rows(Path(folder).name, runs(folder))]
         ci = whole(options.ci) if options.ci else None
-    except CostError as error:
+    except (CostError, measure.RecordError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     print(markdown(table, ci, options.command), end="")
