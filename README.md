@@ -94,7 +94,7 @@ These commands serve the project:
 - `make test` runs the project's own tests, draws the array, runs `signoff run signoff/atten.toml` and then `signoff run signoff/pyro.toml`, and prints both verdicts and `signoff/pending`. The channel's verdict is the last line, and the target fails if either run fails.
 - `make datasheet` writes the results table into `doc/datasheet.md` and this file, and the datasheet's curves into `doc/img`, from a finished run (`RUN`, by default `build/signoff/pyro`). `make mdc` writes doc/mdc.md from the same run's model parameters.
 - `make ci-cost` writes `doc/ci_cost.md`, the processor time of every bench run of the last `make test` and of the whole CI run that `.ci/run` recorded in `build/ci_time.txt`.
-- `make crossings`, outside CI, runs the shortest benches once at every crossing of process, supply and temperature from `signoff/crossings.toml`, and writes `doc/crossings.md`. It takes about 11 minutes on 8 cores.
+- `make crossings`, outside CI, runs the shortest benches once at every crossing of process, supply and temperature from `signoff/crossings.toml`, and writes `doc/crossings.md`. It took 20 minutes on 8 cores with the rejection, entry and sampling benches.
 
 The Makefile keeps the project's Python packages (pinned in `requirements.txt`) in a virtual environment under `build/venv`, because a distribution's own Python may refuse pip, and the benches' post commands run that environment's Python. `.ci/run` installs make, patch and python3-venv where they are missing, adds numpy to the Python under /opt/eda where signoff's own checks lack it, and calls `make sim` and `make test`. It prints the run's processor time and wall time and records both in `build/ci_time.txt`. One CI run takes about 5,800 CPU-s and 14 minutes on 8 cores (doc/ci_cost.md), so a 2-core machine of the same speed needs about 50 minutes.
 
