@@ -14,7 +14,7 @@ can pass vacuously, or silicon carries a risk that no bench sees.
 
 Figures come from the transistor schematics. "signoff run" is ``signoff run signoff/pyro.toml`` and
 "sim" is ``signoff sim signoff/pyro.toml``. Figures in rows R4-1 to R5-5 marked "signoff run" come from the
-clean-clone CI run that doc/ci_cost.md names, with the attenuator array extracted. Figures in rows DR1 to R2-1 are those of the first cut, before
+clean-clone CI run of commit 6955731, with the attenuator array extracted, which also made doc/ci_cost.md. Figures in rows DR1 to R2-1 are those of the first cut, before
 the repairs of R3-1 to R3-3 changed the cell, the bias lines and the test mux.
 
 .. list-table::
@@ -271,8 +271,8 @@ the repairs of R3-1 to R3-3 changed the cell, the bias lines and the test mux.
        rigs and the channel as decks of their own (3.1 times cheaper, figures within 0.1 %), the
        isolation and capture benches let their step grow, and the sampling bench runs one channel
        twice. No row, corner or sample was dropped.
-     - doc/ci_cost.md: one CI run took 5787 CPU-s and 853 s on 8 cores, the bench runs 5623 CPU-s of
-       it, the thd bench 2419 (signoff run). .ci/run prints both times.
+     - doc/ci_cost.md: one CI run took 6000 CPU-s and 870 s on 8 cores, the bench runs 5832 CPU-s of
+       it, the thd bench 2464 (signoff run). .ci/run prints both times.
    * - R5-3
      - With the modulator's DAC on vdd, the words would see -33 dB to -24 dB of supply rejection.
      - S

@@ -47,7 +47,7 @@ def test_table_gives_the_total_and_the_whole_run(tmp_path, capsys):
     assert "| pyro | model (fault cf_plate_length) | 1 | 1 |  | 41.5 | 42 |" in printed
     assert "take 143 CPU-s in all" in printed
     assert "took 7000 CPU-s and 1200 s of wall time on 8 cores" in printed
-    assert "Made by `make ci-cost`." in printed
+    assert f"Made by `make ci-cost` from `{tmp_path / 'pyro'}`." in printed
 
 
 @pytest.mark.parametrize("text", ["thd_pct = 1.9\n", "cpu_s = 1.0\ncpu_s = 2.0\n", "cpu_s = fast\n", "cpu_s = 0\n"])

@@ -76,7 +76,7 @@ def rows(name, found):
     return table
 
 
-def markdown(table, ci, command):
+def markdown(table, ci, command, folders):
     lines = [
         "# CI cost",
         "",
@@ -100,7 +100,7 @@ def markdown(table, ci, command):
     if ci:
         lines.append(f"The whole CI run (`make sim` and `make test` under .ci/run) took {ci['cpu_s']:.0f} CPU-s and "
                      f"{ci['wall_s']:.0f} s of wall time on {ci['cores']:.0f} cores.")
-    lines += ["", f"Made by `{command}`.", ""]
+    lines += ["", f"Made by `{command}` from {' and '.join(f'`{folder}`' for folder in folders)}.", ""]
     return "\n".join(lines)
 
 
@@ -113,10 +113,11 @@ def main(arguments=None):
     try:
         table = [row for folder in options.runs for row in rows(Path(folder).name, runs(folder))]
         ci = whole(options.ci) if options.ci else None
+        text = markdown(table, ci, options.command, options.runs)
     except (CostError, measure.RecordError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
-    print(markdown(table, ci, options.command), end="")
+    print(text, end="")
     return 0
 
 
