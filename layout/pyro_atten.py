@@ -3,27 +3,7 @@
 import argparse
 import pathlib
 
-import gdstk
-
-# SKY130 LAYERS (GDS layer, datatype)
-LAYER = {
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via1": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "npc": (95, 20),
-    "lvtn": (125, 44),
-}
-LABEL = {"met1": (68, 5), "met3": (70, 5)}
+from sky130 import CONTACT, VIA1, Drawing, poly_contact, write
 
 # ARRAY
 # Six rows of 34 units inside a ring of dummies. Main and replica alternate as a checkerboard, which is
@@ -79,20 +59,6 @@ TAP_STRIP = (-0.80, -0.35)
 RING_WIDTH = 0.6
 
 
-class Drawing:
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        self.cell.add(gdstk.Label(text, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
-
-
 def unit_kind(row, column):
     """Leg and role of the unit at a place of the full array, dummies included."""
     if row in (0, ROWS + 1) or column in (0, COLUMNS + 1):
@@ -106,22 +72,13 @@ def unit_kind(row, column):
 
 def diffusion_contacts(draw, x, y):
     for cx in CONTACT_X:
-        draw.box("licon", x + cx, y - 0.085, x + cx + 0.17, y + 0.085)
+        draw.box("licon", x + cx, y - CONTACT / 2, x + cx + CONTACT, y + CONTACT / 2)
     draw.box("li", x, y - 0.165, x + WIDTH, y + 0.165)
-
-
-def poly_contact(draw, x, y):
-    """Poly contact up to met1 at (x, y), the centre of the contact."""
-    draw.square("licon", x, y, 0.17)
-    draw.square("npc", x, y, 0.37)
-    draw.box("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-    draw.square("mcon", x, y, 0.17)
-    draw.box("met1", x - 0.145, y - 0.2, x + 0.145, y + 0.2)
 
 
 def via_up(draw, x, y):
     """via1 from a met1 strip at (x, y)."""
-    draw.square("via1", x, y, 0.15)
+    draw.square("via1", x, y, VIA1)
 
 
 def draw_unit(draw, x, y, kind):
@@ -134,7 +91,7 @@ def draw_unit(draw, x, y, kind):
     left_x = x + 0.145
 
     # source row: the row's li and met1 strap joins every source to vss
-    draw.square("mcon", x + 0.5, y + SOURCE_ROW, 0.17)
+    draw.square("mcon", x + 0.5, y + SOURCE_ROW, CONTACT)
 
     if kind is None:
         # Dummy: gates, middle node and drain all go to vss.
@@ -143,21 +100,21 @@ def draw_unit(draw, x, y, kind):
         poly_contact(draw, gate_x, y + VCAS_ROW)
         draw.box("li", gate_x - 0.165, y + SOURCE_ROW - 0.165, gate_x + 0.165, y + VCAS_ROW + 0.165)
         for row in (MIDDLE_ROW, DRAIN_ROW):
-            draw.square("mcon", left_x, y + row, 0.17)
+            draw.square("mcon", left_x, y + row, CONTACT)
         draw.box("met1", x, y + SOURCE_ROW, x + 0.29, y + DRAIN_ROW + 0.145)
         return
 
     drain, middle, gate = NETS[kind]
 
     # drain strip on the left, down to its bus
-    draw.square("mcon", left_x, y + DRAIN_ROW, 0.17)
+    draw.square("mcon", left_x, y + DRAIN_ROW, CONTACT)
     bus = y + BUS_Y[drain]
     draw.box("met1", x, bus - 0.16, x + 0.29, y + DRAIN_ROW + 0.145)
     via_up(draw, left_x, bus)
 
     # middle node strip on the right
     right_x = x + 0.795
-    draw.square("mcon", right_x, y + MIDDLE_ROW, 0.17)
+    draw.square("mcon", right_x, y + MIDDLE_ROW, CONTACT)
     bus = y + BUS_Y[middle]
     draw.box("met1", right_x - 0.145, bus - 0.16, right_x + 0.145, y + MIDDLE_ROW + 0.145)
     via_up(draw, right_x, bus)
@@ -251,8 +208,8 @@ def tap_strip(draw, x0, x1, y0, y1):
     middle = (y0 + y1) / 2
     x = x0 + RING_WIDTH + 0.2
     while x + 0.2 < x1 - RING_WIDTH:
-        draw.square("licon", x + 0.085, middle, 0.17)
-        draw.square("mcon", x + 0.085, middle, 0.17)
+        draw.square("licon", x + CONTACT / 2, middle, CONTACT)
+        draw.square("mcon", x + CONTACT / 2, middle, CONTACT)
         x += 0.5
 
 
@@ -264,8 +221,8 @@ def ring_side(draw, x0, y0, y1):
     draw.box("met1", x0 + 0.05, y0, x1 - 0.05, y1)
     y = y0 + 0.3
     while y + 0.3 < y1:
-        draw.square("licon", (x0 + x1) / 2, y, 0.17)
-        draw.square("mcon", (x0 + x1) / 2, y, 0.17)
+        draw.square("licon", (x0 + x1) / 2, y, CONTACT)
+        draw.square("mcon", (x0 + x1) / 2, y, CONTACT)
         y += 0.5
 
 
@@ -287,10 +244,7 @@ def main():
         print(unit_map())
         print(f"size = {x1 - x0:.2f} x {y1 - y0:.2f} um")
         return
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(build())
-    arguments.output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(arguments.output)
+    write([build()], arguments.output)
 
 
 if __name__ == "__main__":
