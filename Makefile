@@ -2,8 +2,8 @@ SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/pyro.toml
-ATTEN_CONFIG := signoff/atten.toml
-LAYOUT := build/gds/pyro_atten.gds
+DRAWN := pyro_atten
+DRAWN_CONFIGS := atten
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 PULSE_RUN := build/signoff/pyro.sim.pulse/spec/pulse/tt
 RUN ?= build/signoff/pyro
@@ -28,25 +28,29 @@ sim: venv layout
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# The attenuator array. It takes a second, so it is always redrawn.
+# Every drawn block. Each takes seconds, so they are always redrawn.
 layout: | $(PYTHON)
-	$(PYTHON) layout/pyro_atten.py $(LAYOUT)
+	@for cell in $(DRAWN); do echo "$(PYTHON) layout/$$cell.py build/gds/$$cell.gds"; \
+	  $(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
 
-# The committed picture of the array, drawn by KLayout's Python.
+# The committed pictures of the drawn blocks, rendered by KLayout's Python.
 layout-view: layout
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-view: set KLAYOUT_PYTHON to a Python with the klayout module" >&2; exit 1; }
-	$(KLAYOUT_PYTHON) tools/plot_layout.py $(LAYOUT) doc/img/atten_layout.png
+	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_atten.gds doc/img/atten_layout.png
 
-# Sign-off of the array alone, then of the channel with the array extracted. Both verdicts are printed,
-# the pending list comes before the channel's verdict, and that verdict stays the last line.
+# Sign-off of each drawn block alone, then of the channel with those blocks extracted. Every verdict is
+# printed, the pending list comes before the channel's verdict, and that verdict stays the last line.
 test: pytest layout
-	@$(SIGNOFF) run $(ATTEN_CONFIG) > build/signoff-atten.log 2>&1; atten=$$?; \
-	$(SIGNOFF) run $(CONFIG) > build/signoff.log 2>&1; channel=$$?; \
-	cat build/signoff-atten.log; \
+	@failed=0; \
+	for config in $(DRAWN_CONFIGS); do \
+	  $(SIGNOFF) run signoff/$$config.toml > build/signoff-$$config.log 2>&1 || failed=1; \
+	  cat build/signoff-$$config.log; \
+	done; \
+	$(SIGNOFF) run $(CONFIG) > build/signoff.log 2>&1 || failed=1; \
 	head -n -1 build/signoff.log; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	tail -n 1 build/signoff.log; \
-	test $$atten -eq 0 && test $$channel -eq 0
+	test $$failed -eq 0
 
 # Shortest benches once at every crossing of the ranges, outside CI.
 crossings: venv layout
@@ -70,7 +74,7 @@ mdc: venv
 
 # CI cost table from the runs of `make test` and the times that .ci/run recorded.
 ci-cost: venv
-	$(PYTHON) tools/cpu_table.py build/signoff/atten build/signoff/pyro --ci build/ci_time.txt \
+	$(PYTHON) tools/cpu_table.py $(addprefix build/signoff/,$(DRAWN_CONFIGS)) build/signoff/pyro --ci build/ci_time.txt \
 	  --command "make ci-cost" > build/ci_cost.md
 	mv build/ci_cost.md doc/ci_cost.md
 
