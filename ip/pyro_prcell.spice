@@ -1,16 +1,34 @@
 .subckt pyro_prcell vdd vss a b pbias nbias
 
 * PATH DEVICES
-Xpath_a a g s s sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=6 as=3.48 ad=3.48 ps=27.48 pd=27.48    $ 1 nA/sq, density of diode2
-Xpath_b b g s s sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=6 as=3.48 ad=3.48 ps=27.48 pd=27.48
+* Every device is drawn as separate fingers, and written so here, because the kit's corner
+* models give a many-finger device another current per finger than the same fingers drawn apart.
+Xpath_a1 a g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58    $ 1 nA/sq, density of diode2
+Xpath_a2 a g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xpath_a3 a g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xpath_b1 b g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xpath_b2 b g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xpath_b3 b g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * TRANSLINEAR LOOP
 * Diode1 and the follower run near 14 nA/sq, so that their VSD stays above 4 UT where the lvt
 * threshold is lowest (fs, 70 C). Diode2 stays at the path density and is kept saturated by the drain shift.
-Xfollower k s y y sky130_fd_pr__pfet_01v8_lvt w=6.25 l=20 as=1.81 ad=1.81 ps=13.08 pd=13.08    $ carries If, about Id, at the density of diode1
-Xcascode vss g k k sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=12 as=6.96 ad=6.96 ps=54.96 pd=54.96  $ holds k one diode2 drop above g
-Xdiode1 m m y y sky130_fd_pr__pfet_01v8_lvt w=6.5 l=20 as=1.89 ad=1.89 ps=13.58 pd=13.58       $ 130 um2 at the longest lvt bin
-Xdiode2 n g m m sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=12 as=6.96 ad=6.96 ps=54.96 pd=54.96    $ path-to-diode2 ratio sets Ix near 2.07 nA
+Xfollower1 k s y y sky130_fd_pr__pfet_01v8_lvt w=3.125 l=20 as=0.9062 ad=0.9062 ps=6.83 pd=6.83    $ carries If, about Id, at the density of diode1
+Xfollower2 k s y y sky130_fd_pr__pfet_01v8_lvt w=3.125 l=20 as=0.9062 ad=0.9062 ps=6.83 pd=6.83
+Xcascode1 vss g k k sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58    $ holds k one diode2 drop above g
+Xcascode2 vss g k k sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xcascode3 vss g k k sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xcascode4 vss g k k sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xcascode5 vss g k k sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xcascode6 vss g k k sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdiode1a m m y y sky130_fd_pr__pfet_01v8_lvt w=3.25 l=20 as=0.9425 ad=0.9425 ps=7.08 pd=7.08    $ 130 um2 at the longest lvt bin
+Xdiode1b m m y y sky130_fd_pr__pfet_01v8_lvt w=3.25 l=20 as=0.9425 ad=0.9425 ps=7.08 pd=7.08
+Xdiode2a n g m m sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58    $ path-to-diode2 ratio sets Ix near 2.07 nA
+Xdiode2b n g m m sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdiode2c n g m m sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdiode2d n g m m sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdiode2e n g m m sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdiode2f n g m m sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * DRAIN SHIFT OF DIODE2
 * The gate g is driven from the drain n through an lvt follower at 50 nA/sq and two lvt diodes at
@@ -19,8 +37,10 @@ Xdiode2 n g m m sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=12 as=6.96 ad=6.96 ps=54
 Xlift1 lift n x x sky130_fd_pr__pfet_01v8_lvt w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ two in series, 50 nA/sq
 Xlift2 vss n lift x sky130_fd_pr__pfet_01v8_lvt w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xlift_source x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ 4.5 nA
-Xdrop1 w w x x sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=10 as=5.8 ad=5.8 ps=45.8 pd=45.8
-Xdrop2 g g w w sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=10 as=5.8 ad=5.8 ps=45.8 pd=45.8
+Xdrop1a w w x x sky130_fd_pr__pfet_01v8_lvt w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58
+Xdrop1b w w x x sky130_fd_pr__pfet_01v8_lvt w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58
+Xdrop2a g g w w sky130_fd_pr__pfet_01v8_lvt w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58
+Xdrop2b g g w w sky130_fd_pr__pfet_01v8_lvt w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58
 Xgate_sink g nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ 2 nA through the two diodes
 * The hold capacitor is a MIM plate to vss, bottom plate on vss. Against vdd a supply step moved n
 * and g of all eight cells at once, and n sits only 136 to 426 mV above vss, too low to hold a MOS
@@ -28,20 +48,32 @@ Xgate_sink g nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4
 Xhold n vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5    $ 2 pF, dominant pole of the shift loop
 
 * CURRENTS FROM THE REFERENCE
-* Ix follows Id^2/If, so Id and If come from stacks of the 2/4 units of the bias lines, which hold
-* their ratio over the corners where a single long device does not.
-Xsource1 y1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16    $ six in series, 9 nA
-Xsource2 y2 pbias y1 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
-Xsource3 y3 pbias y2 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
-Xsource4 y4 pbias y3 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
-Xsource5 y5 pbias y4 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
-Xsource6 y pbias y5 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
-Xsink1 n1 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32     $ six in series, Id = 4.5 nA
-Xsink2 n2 nbias n1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
-Xsink3 n3 nbias n2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
-Xsink4 n4 nbias n3 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
-Xsink5 n5 nbias n4 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
-Xsink6 n nbias n5 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32
+* Ix follows Id^2/If, so Id and If come from stacks of the units of the bias lines (2/4 at pbias, 4/4 at
+* nbias), which hold their ratio over the corners where a single long device does not.
+Xsource1a y1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ six in series, 9 nA
+Xsource1b y1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsource2a y2 pbias y1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsource2b y2 pbias y1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsource3a y3 pbias y2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsource3b y3 pbias y2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsource4a y4 pbias y3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsource4b y4 pbias y3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsource5a y5 pbias y4 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsource5b y5 pbias y4 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsource6a y pbias y5 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsource6b y pbias y5 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsink1a n1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58    $ six in series, Id = 4.5 nA
+Xsink1b n1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xsink2a n2 nbias n1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xsink2b n2 nbias n1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xsink3a n3 nbias n2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xsink3b n3 nbias n2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xsink4a n4 nbias n3 vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xsink4b n4 nbias n3 vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xsink5a n5 nbias n4 vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xsink5b n5 nbias n4 vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xsink6a n nbias n5 vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xsink6b n nbias n5 vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * WIRE LOADS
 Cw_s s vss 3f    $ estimate
