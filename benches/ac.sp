@@ -1,6 +1,9 @@
 Transimpedance from the sensor to the buffer output
 .include fixture.spice
 
+* The extracted blocks bring about a thousand devices, where the sparse solver pays.
+.options klu
+
 Vdd vdd 0 {vdd}
 Vtest tdrive 0 0
 Isens 0 sens dc 0 ac 1

@@ -1,6 +1,9 @@
 Step response of the drain-shift loop in the first and last pseudo-resistor cells
 .include fixture.spice
 
+* The extracted blocks bring about a thousand devices, where the sparse solver pays.
+.options klu
+
 Vdd vdd 0 {vdd}
 Vtest tdrive 0 0
 Isens 0 sens 0

@@ -1,6 +1,9 @@
 Entry into test mode with the sensor quiet and the tester pin at its quiescent current
 .include fixture.spice
 
+* The extracted blocks bring about a thousand devices, where the sparse solver pays.
+.options klu
+
 Vdd vdd 0 {vdd}
 
 * TEST PIN DRIVE

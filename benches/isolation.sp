@@ -1,6 +1,9 @@
 Sensor pulses of either sign while the channel is in test mode, against a silent sensor
 .include fixture.spice
 
+* The extracted blocks bring about a thousand devices, where the sparse solver pays.
+.options klu
+
 Vdd vdd 0 {vdd}
 
 * TEST MODE

@@ -1,6 +1,9 @@
 Recovery from a 200 nA, 10 ms overload of either sign
 .include fixture.spice
 
+* The extracted blocks bring about a thousand devices, where the sparse solver pays.
+.options klu
+
 Vdd vdd 0 {vdd}
 Vtest tdrive 0 0
 

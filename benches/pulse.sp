@@ -1,6 +1,9 @@
 Double-exponential sensor pulses of 2 nA and 50 nA peak
 .include fixture.spice
 
+* The extracted blocks bring about a thousand devices, where the sparse solver pays.
+.options klu
+
 Vdd vdd 0 {vdd}
 Vtest tdrive 0 0
 Itin_small 0 tin_small 0

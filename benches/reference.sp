@@ -1,6 +1,9 @@
 Transimpedance with the reference current 10 % either side of 100 nA
 .include fixture.spice
 
+* The extracted blocks bring about a thousand devices, where the sparse solver pays.
+.options klu
+
 Vdd vdd 0 {vdd}
 Vtest tdrive 0 0
 

@@ -1,6 +1,9 @@
 Supply rejection and the output's answer to a 100 mV supply step
 .include fixture.spice
 
+* The extracted blocks bring about a thousand devices, where the sparse solver pays.
+.options klu
+
 * SUPPLIES
 * The step stays inside 1.62 V to 1.98 V, so it goes down first where vdd + 0.1 V would pass 1.98 V.
 .param step={vdd + 0.1 > 1.98 ? -0.1 : 0.1} first=0.2m back=3.2m stop=6.2m

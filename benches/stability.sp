@@ -1,6 +1,9 @@
 Phase margin at unity feedback and in the transimpedance loop
 .include fixture.spice
 
+* The extracted blocks bring about a thousand devices, where the sparse solver pays.
+.options klu
+
 Vdd vdd 0 {vdd}
 Vtest tdrive 0 0
 

@@ -1,6 +1,9 @@
 Start-up from supply ramps and from ota_out held at either rail
 .include fixture.spice
 
+* The extracted blocks bring about a thousand devices, where the sparse solver pays.
+.options klu
+
 * One channel runs every start in turn, because five channels in one transient share its
 * smallest time step and took over 30 minutes at fast and hot corners.
 .param start={vdd} rise=10u hold_low=0 hold_high=0

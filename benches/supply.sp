@@ -1,6 +1,9 @@
 Quiescent supply current with the reference
 .include fixture.spice
 
+* The extracted blocks bring about a thousand devices, where the sparse solver pays.
+.options klu
+
 Vdd vdd 0 {vdd}
 Vtest tdrive 0 0
 Isens 0 sens 0

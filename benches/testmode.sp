@@ -1,6 +1,9 @@
 * Test-pin transimpedance against the sensor path at 10 Hz
 .include fixture.spice
 
+* The extracted blocks bring about a thousand devices, where the sparse solver pays.
+.options klu
+
 Vdd vdd 0 {vdd}
 
 * SENSOR PATH, NORMAL MODE

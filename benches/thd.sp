@@ -1,6 +1,9 @@
 Distortion at 50 nA peak and 10 Hz
 .include fixture.spice
 
+* The extracted blocks bring about a thousand devices, where the sparse solver pays.
+.options klu
+
 Vdd vdd 0 {vdd}
 Vtest tdrive 0 0
 Isens 0 sens dc 0 ac 1 sin(0 50n 10)

@@ -36,6 +36,9 @@ Isens_idle 0 sens 0
 Iac 0 tin dc 0 ac 1
 Xtesting vdd sens tin tdrive out fixture
 
+* The extracted blocks bring about a thousand devices, where the sparse solver pays.
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -212,3 +212,10 @@ Every deck prints its own processor time through `shell sh $ROOT/tools/cpu_secon
 
 - Cause: ngspice reads $ROOT as a variable of its own control language.
 - Fix: the benches folder's .spiceinit sets ROOT to the project folder with setcs. With a plain `set` the shell command still did not find it.
+
+## Cells split into fingers alone: 2.11 MOhm at sf_cold
+
+With the cell written finger by finger, as it is drawn, and the bias block still in many-finger devices, the thd bench read 2.11 MOhm at sf_cold, under the 2.5 MOhm limit, and 5.61 MOhm with 4.8 % THD at fs_hot. Fingers of 2 um gave 2.26 MOhm and 5.87 MOhm (`signoff sim signoff/pyro.toml thd --corner tt,ss_cold,ff_hot,fs_hot,ss_hot,sf_cold --samples 0` on copies of the project).
+
+- Cause: each cell's Ix follows Id^2/If, and both currents are copies of diodes in the bias block. The kit's corner models give a many-finger device another current per finger than separate devices, so a cell of separate fingers copied its nf diodes wrongly at every corner but tt, and the square law doubled the error.
+- Fix: the bias block is written finger by finger too, in the same units as its copies: 2/4 on the pbias line, which also feeds the OTA, the buffer and the test mux, and 4/4 on the nbias line. The six corners read 3.52 to 4.17 MOhm with THD of at most 1.92 % on the schematic. Fingers of 4 um rather than 2 um keep the cells at 55 devices and the bias block at 143, where 2 um fingers everywhere would take 98 and 243.
