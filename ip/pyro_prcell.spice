@@ -11,18 +11,20 @@ Xpath_b2 b g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=
 Xpath_b3 b g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * TRANSLINEAR LOOP
-* Diode1 and the follower run near 14 nA/sq, so that their VSD stays above 4 UT where the lvt
-* threshold is lowest (fs, 70 C). Diode2 stays at the path density and is kept saturated by the drain shift.
-Xfollower1 k s y y sky130_fd_pr__pfet_01v8_lvt w=3.125 l=20 as=0.9062 ad=0.9062 ps=6.83 pd=6.83    $ carries If, about Id, at the density of diode1
-Xfollower2 k s y y sky130_fd_pr__pfet_01v8_lvt w=3.125 l=20 as=0.9062 ad=0.9062 ps=6.83 pd=6.83
+* Diode1 and the follower are each two 10/20 devices in series, near 10 nA/sq, so that their VSD stays
+* above 4 UT where the lvt threshold is lowest (fs, 70 C). Split into parallel fingers of 3 um they lost
+* 11 mV of VSG there to the narrow-width effect. Diode2 stays at the path density and is kept saturated
+* by the drain shift.
+Xfollower1 follower_mid s y y sky130_fd_pr__pfet_01v8_lvt w=9.6 l=20 as=2.784 ad=2.784 ps=19.78 pd=19.78    $ carries If, about Id, at the density of diode1
+Xfollower2 k s follower_mid y sky130_fd_pr__pfet_01v8_lvt w=9.6 l=20 as=2.784 ad=2.784 ps=19.78 pd=19.78
 Xcascode1 vss g k k sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58    $ holds k one diode2 drop above g
 Xcascode2 vss g k k sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xcascode3 vss g k k sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xcascode4 vss g k k sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xcascode5 vss g k k sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xcascode6 vss g k k sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Xdiode1a m m y y sky130_fd_pr__pfet_01v8_lvt w=3.25 l=20 as=0.9425 ad=0.9425 ps=7.08 pd=7.08    $ 130 um2 at the longest lvt bin
-Xdiode1b m m y y sky130_fd_pr__pfet_01v8_lvt w=3.25 l=20 as=0.9425 ad=0.9425 ps=7.08 pd=7.08
+Xdiode1a diode1_mid m y y sky130_fd_pr__pfet_01v8_lvt w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58    $ 400 um2 at the longest lvt bin
+Xdiode1b m m diode1_mid y sky130_fd_pr__pfet_01v8_lvt w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 Xdiode2a n g m m sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58    $ path-to-diode2 ratio sets Ix near 2.07 nA
 Xdiode2b n g m m sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xdiode2c n g m m sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
