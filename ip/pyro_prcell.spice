@@ -11,7 +11,7 @@ Xpath_b2 b g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=
 Xpath_b3 b g s s sky130_fd_pr__pfet_01v8_lvt w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * TRANSLINEAR LOOP
-* Diode1 and the follower are each two 10/20 devices in series, near 10 nA/sq, so that their VSD stays
+* Diode1 and the follower are each two 10/20 devices in series, near 18 nA/sq, so that their VSD stays
 * above 4 UT where the lvt threshold is lowest (fs, 70 C). Split into parallel fingers of 3 um they lost
 * 11 mV of VSG there to the narrow-width effect. Diode2 stays at the path density and is kept saturated
 * by the drain shift.

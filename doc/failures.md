@@ -219,3 +219,10 @@ With the cell written finger by finger, as it is drawn, and the bias block still
 
 - Cause: each cell's Ix follows Id^2/If, and both currents are copies of diodes in the bias block. The kit's corner models give a many-finger device another current per finger than separate devices, so a cell of separate fingers copied its nf diodes wrongly at every corner but tt, and the square law doubled the error.
 - Fix: the bias block is written finger by finger too, in the same units as its copies: 2/4 on the pbias line, which also feeds the OTA, the buffer and the test mux, and 4/4 on the nbias line. The six corners read 3.52 to 4.17 MOhm with THD of at most 1.92 % on the schematic. Fingers of 4 um rather than 2 um keep the cells at 55 devices and the bias block at 143, where 2 um fingers everywhere would take 98 and 243.
+
+## Loop VSD of 136 mV at fs_hot with diode1 in two fingers
+
+Written as two parallel fingers of 3.25/20 for the common-centroid pair, diode1 and the follower gave a least loop VSD of 136 mV at fs_hot, against 147 mV as single 6.5/20 devices and the project row's 118 mV. The row kept 15 % of margin.
+
+- Cause: the narrow-width effect of the lvt PMOS lowers its threshold, so the narrower fingers took 11 mV less VSG at the same density.
+- Fix: each of the two is a series pair of 10/20 devices (diode1) and 9.6/20 (follower), at about 1.3 times the former density. The least VSD is 160 mV at fs_hot, and the follower's extra VSG takes 12 mV of room from the source stack at sf_cold, where THD rose from 1.92 % to 2.28 %. Two series pairs of 13/20 gave 145 mV, and two of 6.5/20 gave 166 mV with 2.84 % of THD at sf_cold.
