@@ -1,6 +1,6 @@
 Pyroelectric readout channel at typical, with ngspice and the PDK alone
 * Run from this folder, whose .spiceinit selects the HSPICE compatibility that the kit's models need.
-* The attenuator is its schematic here, and signoff simulates the drawn array's extraction instead.
+* The attenuator and Cf are their schematics here, and signoff simulates the drawn blocks' extractions instead.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
@@ -11,4 +11,5 @@ Pyroelectric readout channel at typical, with ngspice and the PDK alone
 .include ../ip/pyro_prcell.spice
 .include ../ip/pyro_buffer.spice
 .include ../ip/pyro_bias.spice
+.include ../ip/pyro_cf.spice
 .include testmode.sp

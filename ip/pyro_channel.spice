@@ -14,11 +14,7 @@ Xcancel vdd rout sum pyro_cancel
 
 * FEEDBACK
 * Cf is four 1.5 pF MIM plates with the bottom plate on ota_out, so that its substrate parasitic loads the driven node.
-Xcf1 sum ota_out sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-Xcf2 sum ota_out sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-Xcf3 sum ota_out sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-Xcf4 sum ota_out sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-Cf_bottom ota_out vss 120f    $ estimate, met3 bottom plate to substrate
+Xcf sum ota_out pyro_cf
 
 Xcell1 vdd vss sum chain1 pbias nbias pyro_prcell
 Xcell2 vdd vss chain1 chain2 pbias nbias pyro_prcell

@@ -219,3 +219,17 @@ With the cell written finger by finger, as it is drawn, and the bias block still
 
 - Cause: each cell's Ix follows Id^2/If, and both currents are copies of diodes in the bias block. The kit's corner models give a many-finger device another current per finger than separate devices, so a cell of separate fingers copied its nf diodes wrongly at every corner but tt, and the square law doubled the error.
 - Fix: the bias block is written finger by finger too, in the same units as its copies: 2/4 on the pbias line, which also feeds the OTA, the buffer and the test mux, and 4/4 on the nbias line. The six corners read 3.52 to 4.17 MOhm with THD of at most 1.92 % on the schematic. Fingers of 4 um rather than 2 um keep the cells at 55 devices and the bias block at 143, where 2 um fingers everywhere would take 98 and 243.
+
+## Feedback capacitor 0.26 pF high with met4 over its plates
+
+The first drawing of pyro_cf covered each top plate with met4 and a full via3 field, as the kit's PCell draws a MIM. Its extraction held 258 fF from top to bottom beside the four devices, so Cf read 6.26 pF at tt, and the sum node carried 266 fF of its 0.3 pF wiring budget inside the cell alone.
+
+- Cause: Magic's extraction counts the overlap of met4 over met3 (84 aF/um2) even where capm lies between them and screens it, while the kit's model already gives the plate's whole capacitance.
+- Fix: one met4 strap in the gap between the columns contacts every plate along its inner 1.5 um. The extraction gives 25 fF from top to bottom, and Cf reads 6.01 pF at tt.
+
+## Capacitance bench voided by its own range check
+
+The first cf bench built its check as `let physical = (c_pf > 0.1) & (c_pf < 100)`, and every run failed with "vector physical is not available".
+
+- Cause: ngspice's control language reads `<` and `>` in a `let` as redirection, so the line wrote to a file and made no vector.
+- Fix: the check is an `if` with the operators gt and lt.
