@@ -226,3 +226,17 @@ Written as two parallel fingers of 3.25/20 for the common-centroid pair, diode1 
 
 - Cause: the narrow-width effect of the lvt PMOS lowers its threshold, so the narrower fingers took 11 mV less VSG at the same density.
 - Fix: each of the two is a series pair of 10/20 devices (diode1) and 9.6/20 (follower), at about 1.3 times the former density. The least VSD is 160 mV at fs_hot, and the follower's extra VSG takes 12 mV of room from the source stack at sf_cold, where THD rose from 1.92 % to 2.28 %. Two series pairs of 13/20 gave 145 mV, and two of 6.5/20 gave 166 mV with 2.84 % of THD at sf_cold.
+
+## Feedback capacitor 0.26 pF high with met4 over its plates
+
+The first drawing of pyro_cf covered each top plate with met4 and a full via3 field, as the kit's PCell draws a MIM. Its extraction held 258 fF from top to bottom beside the four devices, so Cf read 6.26 pF at tt, and the sum node carried 266 fF of its 0.3 pF wiring budget inside the cell alone.
+
+- Cause: Magic's extraction counts the overlap of met4 over met3 (84 aF/um2) even where capm lies between them and screens it, while the kit's model already gives the plate's whole capacitance.
+- Fix: one met4 strap in the gap between the columns contacts every plate along its inner 1.5 um. The extraction gives 25 fF from top to bottom, and Cf reads 6.01 pF at tt.
+
+## Capacitance bench voided by its own range check
+
+The first cf bench built its check as `let physical = (c_pf > 0.1) & (c_pf < 100)`, and every run failed with "vector physical is not available".
+
+- Cause: ngspice's control language reads `<` and `>` in a `let` as redirection, so the line wrote to a file and made no vector.
+- Fix: the check is an `if` with the operators gt and lt.
