@@ -74,10 +74,4 @@ Xsink5a n5 nbias n4 vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 
 Xsink5b n5 nbias n4 vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xsink6a n nbias n5 vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xsink6b n nbias n5 vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-* WIRE LOADS
-Cw_s s vss 3f    $ estimate
-Cw_g g vss 3f    $ estimate
-Cw_y y vss 3f    $ estimate
-Cw_n n vss 3f    $ estimate
 .ends

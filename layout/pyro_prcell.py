@@ -1,0 +1,463 @@
+"""Draws pyro_prcell, one cell of the pseudo-resistor chain, and writes its GDS."""
+
+import argparse
+import collections
+import pathlib
+
+import gdstk
+
+from sky130 import (CONTACT, IMPLANT_ENCLOSURE, LI_CONTACT, NPC_CONTACT, NWELL_ENCLOSURE, NWELL_SPACE, VIA1, VIA2,
+                    VIA3, Drawing, poly_contact, write)
+
+Gate = collections.namedtuple("Gate", "net w l down", defaults=[False])  # down: contacted below the diffusion
+Island = collections.namedtuple("Island", "nets gates")
+Group = collections.namedtuple("Group", "name well lvt islands")  # well None: in the substrate, body on vss
+Row = collections.namedtuple("Row", "groups below above over local", defaults=[(), ()])
+
+# DEVICES, one finger a gate
+PATH = Gate("g", 4, 6)
+PATH_DUMMY = Gate("s", 4, 6, down=True)
+DIODE2 = Gate("g", 4, 6)
+DIODE2_DUMMY = Gate("m", 4, 6, down=True)
+CASCODE = Gate("g", 4, 6)
+FOLLOWER = Gate("s", 3.125, 20)
+DIODE1 = Gate("m", 3.25, 20)
+LIFT = Gate("n", 2, 20)
+LIFT_SOURCE = Gate("pbias", 2, 16)
+DROP1 = Gate("w", 10, 8)
+DROP2 = Gate("g", 10, 8)
+GATE_SINK = Gate("nbias", 2, 16)
+SOURCE = Gate("pbias", 2, 4)
+SINK = Gate("nbias", 4, 4)
+
+
+def island(*items):
+    """An island from its diffusion nets and gates in turn, left to right."""
+    return Island(list(items[0::2]), list(items[1::2]))
+
+
+def folded_stack(bottom, top, gate, steps=6):
+    """A series stack of two devices a step, folded about its top node so that each half holds one of each pair."""
+    nodes = [bottom] + [f"{top}{step}" for step in range(1, steps)] + [top]
+    nets = nodes + nodes[-2::-1]
+    return Island(nets, [gate] * (len(nets) - 1))
+
+
+# PLACEMENT, bottom row first
+# The met1 bus levels below and above a row are listed nearest first, and a level may hold several nets on
+# spans of their own. Diode1 and the follower form a cross-coupled quad over two rows of one well.
+ROWS = [
+    Row([Group("sink", None, False, [folded_stack("vss", "n", SINK)])],
+        below=["n"], above=["nbias"], over=["n5", "n4", "n3", "n2", "n1"]),
+    Row([Group("diode2", "m", True, [island("m", DIODE2_DUMMY, "m", DIODE2, "n", DIODE2, "m", DIODE2, "n", DIODE2, "m",
+                                            DIODE2, "n", DIODE2, "m", DIODE2_DUMMY, "m")])],
+        below=["n"], above=["g"]),
+    Row([Group("path", "s", True, [island("s", PATH_DUMMY, "s"),
+                                    island("a", PATH, "s", PATH, "b", PATH, "s", PATH, "a", PATH, "s", PATH, "b"),
+                                    island("s", PATH_DUMMY, "s")])],
+        below=["a"], above=["g", "b"]),
+    Row([Group("cascode", "k", True, [island("k", CASCODE, "vss", CASCODE, "k", CASCODE, "vss", CASCODE, "k", CASCODE,
+                                             "vss", CASCODE, "k")]),
+         Group("gate_sink", None, False, [island("g", GATE_SINK, "vss")])],
+        below=["vss", "g"], above=[("g", "nbias")]),
+    Row([Group("quad_low", "y", True, [island("m", DIODE1, "y"), island("y", FOLLOWER, "k")])],
+        below=["k", "m"], above=["s", "m"]),
+    Row([Group("quad_high", "y", True, [island("k", FOLLOWER, "y"), island("y", DIODE1, "m")])],
+        below=["k", "m"], above=["s", "m"]),
+    Row([Group("lift", "x", True, [island("x", LIFT, "lift", LIFT, "vss")])],
+        below=["vss"], above=["n"], local=["lift"]),
+    Row([Group("lift_source", "vdd", False, [island("vdd", LIFT_SOURCE, "x")]),
+         Group("drop1", "x", True, [island("x", DROP1, "w", DROP1, "x")]),
+         Group("drop2", "w", True, [island("w", DROP2, "g", DROP2, "w")])],
+        below=[("x", "w", "g")], above=[("pbias", "w", "g")]),
+    Row([Group("source", "vdd", False, [folded_stack("vdd", "y", SOURCE)])],
+        below=["y"], above=["pbias"], over=["y5", "y4", "y3", "y2", "y1"]),
+]
+
+# Vertical met2, one x a net. The chain nodes a and b share a column outside the hold capacitor, so that the
+# cells of the chain join by abutment and their wiring stays off the vss plate.
+TRUNK_X = {"vdd": 2.0, "pbias": 3.0, "x": 19.5, "s": 20.5, "m": 22.0, "k": 24.5, "y": 26.0, "n": 34.4,
+           "a": 36.5, "b": 36.5, "w": 38.0, "g": 39.0, "vss": 40.5, "nbias": 50.0}
+RAILS = ["vdd", "vss", "pbias", "nbias"]
+PORTS = ["vdd", "vss", "a", "b", "pbias", "nbias"]
+RAIL_HALF = 0.2
+TRUNK_HALF = 0.15
+
+# GEOMETRY (um)
+LEFT = 0.9                 # diffusion of the first group of every row
+BOTTOM = 0.3               # lowest implant of the first row
+EDGE = 0.64                # half the well space, so that stacked cells keep it
+SD = 0.29                  # contacted diffusion between and beside gates
+ISLAND_SPACE = 0.27
+SUBSTRATE_SPACE = 0.39     # n+ diffusion and p+ tap beyond a neighbouring well
+ENDCAP = 0.13
+GATE_CONTACT = 0.325       # from the diffusion edge to the poly contact's centre, 0.235 um clear of p+
+BUS_FIRST = 0.45           # from the diffusion edge to the nearest bus below
+BUS_PITCH = 0.5
+BUS_HALF = 0.15
+TAP_HALF = 0.17
+LI_HALF = CONTACT / 2
+LICON_PITCH = 0.5
+OVER_WIDTH = 0.23          # met1 straps across a stack, each over one mcon
+LVTN_ENCLOSURE = 0.18
+
+# HOLD CAPACITOR, over the upper left of the cell
+# The kit's deck and Magic allow devices, li, met1 and met2 under capm but no via2 next to it, so both plates
+# are strapped beside it.
+HOLD_SIDE = 31.5
+HOLD_LEFT = 0.9
+HOLD_TOP_MARGIN = 0.9
+PLATE_ENCLOSURE = 0.2      # met3 beyond capm
+TOP_PLATE_INSET = 0.195    # met4 inside capm
+VIA3_PITCH = 1.2
+# Magic keeps other met3 1.34 um from capm, and the kit's deck 1.2 um from the plate grown by 0.14.
+ISLAND_SPACE_TO_CAP = 1.4
+ISLAND_HALF = 0.4
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def levels(entries):
+    return [(entry,) if isinstance(entry, str) else tuple(entry) for entry in entries]
+
+
+def row_height(row):
+    return max(gate.w for group in row.groups for item in group.islands for gate in item.gates)
+
+
+def body(group):
+    return group.well or "vss"
+
+
+def island_width(item):
+    return sum(gate.l for gate in item.gates) + SD * len(item.nets)
+
+
+def group_width(group):
+    return sum(island_width(item) for item in group.islands) + ISLAND_SPACE * (len(group.islands) - 1)
+
+
+def group_gap(left, right):
+    if left.well and right.well:
+        return NWELL_SPACE + 2 * NWELL_ENCLOSURE
+    return NWELL_ENCLOSURE + SUBSTRATE_SPACE
+
+
+def placement():
+    """Rows as (row, y of the diffusions' bottom edge, [(group, x of its first diffusion)])."""
+    placed = []
+    under = BUS_FIRST + TAP_HALF + NWELL_ENCLOSURE  # below the last bus level, down to the well's edge
+    for row in ROWS:
+        below = len(levels(row.below))
+        if not placed:
+            y = BOTTOM + under + BUS_PITCH * below
+        else:
+            previous, previous_y, _ = placed[-1]
+            y = previous_y + row_height(previous) + NWELL_ENCLOSURE + NWELL_SPACE + under + BUS_PITCH * below
+        x = LEFT
+        groups = []
+        for index, group in enumerate(row.groups):
+            if index:
+                x += group_gap(row.groups[index - 1], group)
+            groups.append((group, snap(x)))
+            x += group_width(group)
+        placed.append((row, snap(y), groups))
+    return placed
+
+
+def fingers(group, x):
+    """Every gate of a group as (island, index, gate, left edge, right edge), and every diffusion as (net, centre, height)."""
+    gates, diffusions = [], []
+    for item in group.islands:
+        for index, net in enumerate(item.nets):
+            height = max(gate.w for gate in item.gates[max(index - 1, 0):index + 1])
+            diffusions.append((net, snap(x + SD / 2), height))
+            x += SD
+            if index < len(item.gates):
+                gate = item.gates[index]
+                gates.append((item, index, gate, snap(x), snap(x + gate.l)))
+                x += gate.l
+        x += ISLAND_SPACE
+    return gates, diffusions
+
+
+class Cell:
+    """The drawing and the bus connections gathered while the rows are drawn."""
+
+    def __init__(self, name):
+        self.draw = Drawing(name)
+        self.buses = collections.defaultdict(list)  # (y, net) or ("over", y, net) -> x of every connection
+        self.taps = []                              # (net, y, x0, x1)
+        self.wells = []                             # (net, x0, y0, x1, y1)
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.draw.box(layer, snap(x0), snap(y0), snap(x1), snap(y1))
+
+    def square(self, layer, x, y, size):
+        self.draw.square(layer, snap(x), snap(y), size)
+
+    def mcon(self, x, y):
+        self.square("mcon", x, y, CONTACT)
+
+    def li_contact(self, x, y):
+        """Poly contact up to li only, for a gate whose bus is not the row's first."""
+        self.square("licon", x, y, CONTACT)
+        self.square("npc", x, y, NPC_CONTACT)
+        self.square("li", x, y, LI_CONTACT)
+
+
+def draw_row(cell, row, y0, groups):
+    below = levels(row.below)
+    above = levels(row.above)
+    below_y = [y0 - BUS_FIRST - BUS_PITCH * level for level in range(len(below))]
+    tap_y = y0 - BUS_FIRST - BUS_PITCH * len(below)
+    height = row_height(row)
+    contact_y = y0 + height + GATE_CONTACT
+    above_y = [contact_y + BUS_PITCH * level for level in range(len(above))]
+    over_pitch = min(0.6, (height - 0.5) / max(len(row.over) - 1, 1))
+    over_y = {net: y0 + 0.25 + over_pitch * level for level, net in enumerate(row.over)}
+
+    def level_of(net, table, ys):
+        for level, nets in enumerate(table):
+            if net in nets:
+                return ys[level]
+        return None
+
+    for group, x in groups:
+        gates, diffusions = fingers(group, x)
+        x0, x1 = x, snap(x + group_width(group))
+        group_height = max(gate.w for item in group.islands for gate in item.gates)
+        p_type = group.well is not None
+
+        # diffusion, implants, wells
+        for item, index, gate, left, right in gates:
+            cell.box("diff", left - SD, y0, right + SD, y0 + gate.w)
+        cell.box("psdm" if p_type else "nsdm", x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE,
+                 x1 + IMPLANT_ENCLOSURE, y0 + group_height + IMPLANT_ENCLOSURE)
+        if group.lvt:
+            cell.box("lvtn", x0 - LVTN_ENCLOSURE, y0 - LVTN_ENCLOSURE, x1 + LVTN_ENCLOSURE,
+                     y0 + group_height + LVTN_ENCLOSURE)
+        if p_type:
+            cell.wells.append((group.well, snap(x0 - NWELL_ENCLOSURE), snap(tap_y - TAP_HALF - NWELL_ENCLOSURE),
+                               snap(x1 + NWELL_ENCLOSURE), snap(y0 + height + NWELL_ENCLOSURE)))
+
+        # tap strip, its li and its met1 bus
+        cell.box("tap", x0, tap_y - TAP_HALF, x1, tap_y + TAP_HALF)
+        cell.box("nsdm" if p_type else "psdm", x0 - IMPLANT_ENCLOSURE, tap_y - TAP_HALF - IMPLANT_ENCLOSURE,
+                 x1 + IMPLANT_ENCLOSURE, tap_y + TAP_HALF + IMPLANT_ENCLOSURE)
+        cell.box("li", x0, tap_y - 0.125, x1, tap_y + 0.125)
+        cell.box("met1", x0, tap_y - BUS_HALF, x1, tap_y + BUS_HALF)
+        position = x0 + 0.2
+        count = 0
+        while position + CONTACT <= x1 - 0.2:
+            cell.square("licon", position + LI_HALF, tap_y, CONTACT)
+            if count % 2 == 0:
+                cell.mcon(position + LI_HALF, tap_y)
+            position += LICON_PITCH
+            count += 1
+        cell.taps.append((body(group), tap_y, x0, x1))
+
+        # diffusion contacts and their way to the buses
+        for net, centre, diffusion_height in diffusions:
+            count = int((diffusion_height - 0.3 - CONTACT) / LICON_PITCH) + 1
+            first = y0 + (diffusion_height - (count - 1) * LICON_PITCH) / 2
+            for step in range(count):
+                cell.square("licon", centre, first + step * LICON_PITCH, CONTACT)
+            top = y0 + diffusion_height
+            if net == body(group):
+                cell.box("li", centre - LI_HALF, tap_y, centre + LI_HALF, top)
+            elif net in row.local:
+                cell.box("li", centre - LI_HALF, y0, centre + LI_HALF, top)
+            elif net in over_y:
+                cell.box("li", centre - LI_HALF, y0, centre + LI_HALF, top)
+                cell.mcon(centre, over_y[net])
+                cell.buses[("over", over_y[net], net)].append(centre)
+            elif (bus := level_of(net, below, below_y)) is not None:
+                cell.box("li", centre - LI_HALF, bus - 0.1, centre + LI_HALF, top)
+                cell.mcon(centre, bus)
+                cell.buses[(bus, net)].append(centre)
+            elif (bus := level_of(net, above, above_y)) is not None:
+                cell.box("li", centre - LI_HALF, y0, centre + LI_HALF, bus + 0.1)
+                cell.mcon(centre, bus)
+                cell.buses[(bus, net)].append(centre)
+            else:
+                raise ValueError(f"no bus for {net} in {group.name}")
+
+        # gates and their contacts
+        for item, index, gate, left, right in gates:
+            middle = snap((left + right) / 2)
+            if gate.down:
+                cell.box("poly", left, y0 - GATE_CONTACT - 0.185, right, y0 + gate.w + ENDCAP)
+                cell.li_contact(middle, y0 - GATE_CONTACT)
+                if gate.net == body(group):
+                    cell.box("li", middle - LI_HALF, tap_y, middle + LI_HALF, y0 - GATE_CONTACT)
+                else:
+                    bus = level_of(gate.net, below, below_y)
+                    cell.box("li", middle - LI_HALF, bus - 0.1, middle + LI_HALF, y0 - GATE_CONTACT)
+                    cell.mcon(middle, bus)
+                    cell.buses[(bus, gate.net)].append(middle)
+                continue
+            cell.box("poly", left, y0 - ENDCAP, right, contact_y + 0.185)
+            bus = level_of(gate.net, above, above_y)
+            if bus is None:
+                raise ValueError(f"no bus for the gate {gate.net} in {group.name}")
+            if bus == contact_y:
+                poly_contact(cell.draw, middle, contact_y)
+            else:
+                cell.li_contact(middle, contact_y)
+                cell.box("li", middle - LI_HALF, contact_y, middle + LI_HALF, bus + 0.1)
+                cell.mcon(middle, bus)
+            cell.buses[(bus, gate.net)].append(middle)
+
+
+def draw_buses(cell):
+    for key, xs in cell.buses.items():
+        if key[0] == "over":
+            _, y, net = key
+            cell.box("met1", min(xs) - 0.2, y - OVER_WIDTH / 2, max(xs) + 0.2, y + OVER_WIDTH / 2)
+            continue
+        y, net = key
+        if net in TRUNK_X:
+            xs = xs + [TRUNK_X[net]]
+        cell.box("met1", min(xs) - 0.2, y - BUS_HALF, max(xs) + 0.2, y + BUS_HALF)
+
+
+def draw_trunks(cell, height, hold):
+    vias = collections.defaultdict(list)
+    for key in cell.buses:
+        if key[0] != "over":
+            vias[key[1]].append(key[0])
+    for net, y, x0, x1 in cell.taps:
+        if not x0 + 0.2 <= TRUNK_X[net] <= x1 - 0.2:
+            raise ValueError(f"the {net} trunk misses a tap strip of its net")
+        vias[net].append(y)
+    ends = {net: list(ys) for net, ys in vias.items()}
+    for net, y in hold.items():
+        ends[net].append(y)
+
+    # The path row's a bus lies below its b bus, so a runs down to the bottom edge and b up to the top.
+    ends["a"].append(0.0)
+    ends["b"].append(height)
+    for net in RAILS:
+        ends[net] += [0.0, height]
+
+    for net, ys in ends.items():
+        x = TRUNK_X[net]
+        half = RAIL_HALF if net in RAILS else TRUNK_HALF
+        low = min(ys) if min(ys) == 0.0 else min(ys) - 0.2
+        high = max(ys) if max(ys) == height else max(ys) + 0.2
+        cell.box("met2", x - half, low, x + half, high)
+        for y in vias[net]:
+            cell.square("via1", x, y, VIA1)
+        if net in PORTS:
+            cell.draw.label("met2", net, x, snap(height - 0.3 if net == "b" else 0.3))
+
+
+def draw_hold(cell, height):
+    """The hold capacitor with its bottom plate strapped to the vss rail and its top plate to the n trunk."""
+    x0 = HOLD_LEFT
+    y1 = snap(height - HOLD_TOP_MARGIN)
+    y0 = snap(y1 - HOLD_SIDE)
+    x1 = snap(x0 + HOLD_SIDE)
+    cell.box("capm", x0, y0, x1, y1)
+    cell.box("met3", x0 - PLATE_ENCLOSURE, y0 - PLATE_ENCLOSURE, x1 + PLATE_ENCLOSURE, y1 + PLATE_ENCLOSURE)
+    cell.box("met4", x0 + TOP_PLATE_INSET, y0 + TOP_PLATE_INSET, x1 - TOP_PLATE_INSET, y1 - TOP_PLATE_INSET)
+    count = int((HOLD_SIDE - 0.6) / VIA3_PITCH) + 1
+    first = (HOLD_SIDE - (count - 1) * VIA3_PITCH) / 2
+    for row in range(count):
+        for column in range(count):
+            cell.square("via3", snap(x0 + first + column * VIA3_PITCH), snap(y0 + first + row * VIA3_PITCH), VIA3)
+
+    # bottom plate: a tab along the lower edge out to the vss rail
+    rail = TRUNK_X["vss"]
+    vss_y = snap(y0 - PLATE_ENCLOSURE + 0.3)
+    cell.box("met3", x1, y0 - PLATE_ENCLOSURE, rail + 0.3, y0 - PLATE_ENCLOSURE + 0.6)
+    cell.square("via2", rail, vss_y, VIA2)
+
+    # top plate: met4 out to a met3 island on the n trunk
+    trunk = TRUNK_X["n"]
+    assert trunk - ISLAND_HALF >= x1 + ISLAND_SPACE_TO_CAP
+    n_y = snap((y0 + y1) / 2)
+    cell.box("met4", x1 - 1.0, n_y - 0.3, trunk + ISLAND_HALF, n_y + 0.3)
+    cell.box("met3", trunk - ISLAND_HALF, n_y - ISLAND_HALF, trunk + ISLAND_HALF, n_y + ISLAND_HALF)
+    cell.square("via3", trunk, n_y, VIA3)
+    cell.square("via2", trunk, n_y, VIA2)
+    return {"vss": vss_y, "n": n_y}
+
+
+def draw_wells(cell):
+    """Each group's well, joined to the well of the same net in the row above where they face each other."""
+    for net, *corners in cell.wells:
+        cell.box("nwell", *corners)
+    for lower in cell.wells:
+        for upper in cell.wells:
+            if lower[0] != upper[0] or not 0 < upper[2] - lower[4] <= NWELL_SPACE + 0.01:
+                continue
+            left, right = max(lower[1], upper[1]), min(lower[3], upper[3])
+            if right > left:
+                cell.box("nwell", left, lower[4], right, upper[2])
+
+
+def build(name="pyro_prcell"):
+    cell = Cell(name)
+    placed = placement()
+    for row, y0, groups in placed:
+        draw_row(cell, row, y0, groups)
+    row, y0, _ = placed[-1]
+    height = snap(y0 + row_height(row) + NWELL_ENCLOSURE + EDGE)
+    draw_wells(cell)
+    hold = draw_hold(cell, height)
+    draw_buses(cell)
+    draw_trunks(cell, height, hold)
+    return cell.draw.cell
+
+
+def merged_wells(top):
+    """The n-wells as drawn, each a polygon of its own."""
+    shapes = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == (64, 20)]
+    return gdstk.boolean(shapes, [], "or", layer=64, datatype=20)
+
+
+def finger_map():
+    """Every row top first, each gate as its device's name."""
+    lines = []
+    for row, y0, groups in reversed(placement()):
+        words = []
+        for group, x in groups:
+            words += [device_name(group, item, index) for item, index, *_ in fingers(group, x)[0]]
+        lines.append(" ".join(words))
+    return "\n".join(lines)
+
+
+def device_name(group, item, index):
+    """The schematic device that a finger belongs to, or 'dummy'."""
+    gate = item.gates[index]
+    nets = {item.nets[index], item.nets[index + 1]}
+    if gate.down:
+        return "dummy"
+    if group.name == "path":
+        return "path_a" if "a" in nets else "path_b"
+    if group.name.startswith("quad"):
+        return "diode1" if gate.net == "m" else "follower"
+    if group.name == "lift":
+        return "lift1" if "x" in nets else "lift2"
+    return group.name
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("output", type=pathlib.Path, nargs="?", default=pathlib.Path("build/gds/pyro_prcell.gds"))
+    parser.add_argument("--map", action="store_true", help="print the fingers of every row and the cell's size, and draw nothing")
+    arguments = parser.parse_args()
+    if arguments.map:
+        (x0, y0), (x1, y1) = build().bounding_box()
+        print(finger_map())
+        print(f"size = {x1 - x0:.2f} x {y1 - y0:.2f} um")
+        return
+    write([build()], arguments.output)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,106 @@
+import collections
+import importlib.util
+import pathlib
+import sys
+
+import gdstk
+import pytest
+
+LAYOUT = pathlib.Path(__file__).resolve().parents[1] / "layout"
+sys.path.insert(0, str(LAYOUT))  # the scripts import the shared kit table, layout/sky130.py
+SCRIPT = LAYOUT / "pyro_prcell.py"
+spec = importlib.util.spec_from_file_location("pyro_prcell_layout", SCRIPT)
+layout = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(layout)
+
+SCHEMATIC_FINGERS = {"path_a": 3, "path_b": 3, "follower": 2, "diode1": 2, "cascode": 6, "diode2": 6, "lift1": 1,
+                     "lift2": 1, "lift_source": 1, "drop1": 2, "drop2": 2, "gate_sink": 1, "source": 12, "sink": 12}
+
+
+def placed_fingers():
+    """Every finger as (device, group, gate, x of its centre, y of its diffusion's bottom edge), bottom row first."""
+    found = []
+    for row, y0, groups in layout.placement():
+        for group, x in groups:
+            for item, index, gate, left, right in layout.fingers(group, x)[0]:
+                found.append((layout.device_name(group, item, index), group.name, gate, (left + right) / 2, y0))
+    return found
+
+
+def group_fingers(name):
+    return [finger for finger in placed_fingers() if finger[1] == name]
+
+
+def row_of(name):
+    return next(index for index, (row, _, groups) in enumerate(layout.placement())
+                if any(group.name == name for group, _ in groups))
+
+
+def test_every_schematic_finger_is_drawn_once():
+    counts = collections.Counter(finger[0] for finger in placed_fingers() if finger[0] != "dummy")
+    assert counts == SCHEMATIC_FINGERS
+
+
+def test_path_devices_interdigitate_about_their_shared_source():
+    devices = [finger[0] for finger in group_fingers("path")]
+    assert devices == ["dummy", "path_a", "path_b", "path_b", "path_a", "path_a", "path_b", "dummy"]
+    main = layout.ROWS[row_of("path")].groups[0].islands[1]
+    assert main.nets[1::2] == ["s", "s", "s"]
+    assert sorted(main.nets[0::2]) == ["a", "a", "b", "b"]
+
+
+def test_diode2_lies_beside_the_path_devices_in_their_orientation():
+    assert abs(row_of("diode2") - row_of("path")) == 1
+    path = [finger[2] for finger in group_fingers("path") if finger[0] != "dummy"]
+    diode2 = [finger[2] for finger in group_fingers("diode2") if finger[0] != "dummy"]
+    assert {(gate.w, gate.l, gate.down) for gate in path} == {(gate.w, gate.l, gate.down) for gate in diode2}
+    assert [finger[0] for finger in group_fingers("diode2")][::7] == ["dummy", "dummy"]
+
+
+def test_dummies_are_shorted_to_their_wells():
+    for row in layout.ROWS:
+        for group in row.groups:
+            for item in group.islands:
+                for index, gate in enumerate(item.gates):
+                    if gate.down:
+                        assert gate.net == group.well
+                        assert item.nets[index] == item.nets[index + 1] == group.well
+
+
+def test_diode1_and_the_follower_share_one_centroid():
+    quad = group_fingers("quad_low") + group_fingers("quad_high")
+    centroids = {}
+    for device in ("diode1", "follower"):
+        points = [(finger[3], finger[4]) for finger in quad if finger[0] == device]
+        centroids[device] = tuple(sum(axis) / len(points) for axis in zip(*points))
+    assert centroids["diode1"] == pytest.approx(centroids["follower"], abs=0.3)
+    rows = {finger[4] for finger in quad}
+    assert len(rows) == 2
+
+
+def test_each_stack_is_one_row_of_series_units():
+    for name, bottom, top in (("source", "vdd", "y"), ("sink", "vss", "n")):
+        nets = layout.ROWS[row_of(name)].groups[0].islands[0].nets
+        assert nets[0] == nets[-1] == bottom and nets[len(nets) // 2] == top
+        assert nets == nets[::-1]
+        assert len(layout.ROWS[row_of(name)].groups) == 1
+
+
+def test_one_well_for_each_body_node():
+    wells = layout.merged_wells(layout.build())
+    assert len(wells) == 7
+    nets = {group.well for row in layout.ROWS for group in row.groups if group.well}
+    assert nets == {"s", "y", "k", "m", "x", "w", "vdd"}
+
+
+def test_wells_keep_their_space():
+    wells = layout.merged_wells(layout.build())
+    grown = [gdstk.offset(well, layout.NWELL_SPACE / 2 - 0.001) for well in wells]
+    for first in range(len(grown)):
+        for second in range(first + 1, len(grown)):
+            assert not gdstk.boolean(grown[first], grown[second], "and")
+
+
+def test_every_port_is_labelled_in_the_top_cell():
+    cell = layout.build()
+    assert {label.text for label in cell.labels} == {"vdd", "vss", "a", "b", "pbias", "nbias"}

@@ -212,3 +212,24 @@ Every deck prints its own processor time through `shell sh $ROOT/tools/cpu_secon
 
 - Cause: ngspice reads $ROOT as a variable of its own control language.
 - Fix: the benches folder's .spiceinit sets ROOT to the project folder with setcs. With a plain `set` the shell command still did not find it.
+
+## Gate contacts of the pseudo-resistor cell too close to p+ diffusion
+
+The first drawing of pyro_prcell passed the kit's KLayout deck, and Magic's full rules then reported 46 poly contacts within 0.235 um of p+ diffusion (licon.9 + psdm.5a), one on each PMOS gate.
+
+- Cause: the contacts sat 0.215 um from the diffusion, which meets the KLayout deck's 0.19 um (licon.14), but Magic joins licon.9 and psdm.5a into 0.235 um where the contact faces p+ diffusion.
+- Fix: every gate contact is centred 0.325 um from the diffusion edge, 0.24 um clear of it.
+
+## Eight n-wells in the pseudo-resistor cell instead of seven
+
+The layout test counted eight wells. The lift source stood alone in a well on vdd, 9 um below the source stack's well.
+
+- Cause: each group's well ended 0.18 um above its own diffusion, and the lift source is 2 um wide in a row of 10 um drop diodes, so its well never came within the 1.27 um where it joins the well above.
+- Fix: every group's well reaches the top of its row, and wells of one net in neighbouring rows are joined over their common width.
+
+## Cell bench voided at ff_hot by its saturation check
+
+The first cell bench required 4 UT across every device of the drain shift. It voided the ff_hot run, where the drop diodes had 62 mV against 118 mV, and it flagged lift1 with 28 mV at tt.
+
+- Cause: the drop diodes are diode-connected lvt devices at 1 nA a square, whose VSG falls under 4 UT at hot, fast corners, and lift1 is the upper half of a series pair, which works in triode.
+- Fix: the bench requires 4 UT across the translinear loop devices, the lift pair as a whole and the current sources, and only that the drop diodes conduct (VSG above zero).
