@@ -37,7 +37,7 @@ layout: | $(PYTHON)
 layout-view: layout
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-view: set KLAYOUT_PYTHON to a Python with the klayout module" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_atten.gds doc/img/atten_layout.png
-	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_prcell.gds doc/img/prcell_layout.png --width 560 --height 630
+	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_prcell.gds doc/img/prcell_layout.png --width 640 --height 590
 
 # Sign-off of each drawn block alone, then of the channel with those blocks extracted. Every verdict is
 # printed, the pending list comes before the channel's verdict, and that verdict stays the last line.

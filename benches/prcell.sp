@@ -40,16 +40,17 @@ print least vsd_diode1 vsd_diode2 vsd_follower vsd_cascode vsd_lift vsd_lift_sou
 if vds_gate_sink < least
   echo "Error: g is within 4 UT of vss"
 end
+* The lift pair, diode1 and the follower are each one long device in two series parts, whose upper
+* part works in triode, so each pair is checked as a whole.
 if vsd_diode1 < least or vsd_diode2 < least or vsd_follower < least or vsd_cascode < least
   echo "Error: a device of the translinear loop is not saturated"
 end
-* The lift pair is one long device in two parts, whose upper part works in triode.
 if vsd_lift < least or vsd_lift_source < least or vsd_source < least or vds_sink < least
   echo "Error: the lift pair or a current source of the cell is not saturated"
 end
 
-* Each conducts while its gate lies below its source. The drop diodes only shift the level and may
-* have less than 4 UT across them at hot, fast corners.
+* Each conducts while its gate lies below its source. The drop diodes only shift the level, so they
+* need only conduct, and they may have less than 4 UT across them at hot, fast corners.
 let vsg_follower = v(xdut.y) - v(xdut.s)
 let vsg_diode1 = vsd_diode1
 let vsg_diode2 = v(xdut.m) - v(xdut.g)

@@ -12,7 +12,7 @@ from sky130 import (CONTACT, IMPLANT_ENCLOSURE, LI_CONTACT, NPC_CONTACT, NWELL_E
 Gate = collections.namedtuple("Gate", "net w l down", defaults=[False])  # down: contacted below the diffusion
 Island = collections.namedtuple("Island", "nets gates")
 Group = collections.namedtuple("Group", "name well lvt islands")  # well None: in the substrate, body on vss
-Row = collections.namedtuple("Row", "groups below above over local", defaults=[(), ()])
+Row = collections.namedtuple("Row", "groups below above over local beside_hold", defaults=[(), (), False])
 
 # DEVICES, one finger a gate
 PATH = Gate("g", 4, 6)
@@ -20,8 +20,8 @@ PATH_DUMMY = Gate("s", 4, 6, down=True)
 DIODE2 = Gate("g", 4, 6)
 DIODE2_DUMMY = Gate("m", 4, 6, down=True)
 CASCODE = Gate("g", 4, 6)
-FOLLOWER = Gate("s", 3.125, 20)
-DIODE1 = Gate("m", 3.25, 20)
+FOLLOWER = Gate("s", 9.6, 20)
+DIODE1 = Gate("m", 10, 20)
 LIFT = Gate("n", 2, 20)
 LIFT_SOURCE = Gate("pbias", 2, 16)
 DROP1 = Gate("w", 10, 8)
@@ -45,10 +45,13 @@ def folded_stack(bottom, top, gate, steps=6):
 
 # PLACEMENT, bottom row first
 # The met1 bus levels below and above a row are listed nearest first, and a level may hold several nets on
-# spans of their own. Diode1 and the follower form a cross-coupled quad over two rows of one well.
+# spans of their own. Diode1 and the follower form a cross-coupled quad over two rows of one well, every
+# device with its source on the left. The hold capacitor stands beside the rows marked beside_hold, because
+# no well, diffusion, poly, li or met1 edge may lie under it (capm.10).
 ROWS = [
-    Row([Group("sink", None, False, [folded_stack("vss", "n", SINK)])],
-        below=["n"], above=["nbias"], over=["n5", "n4", "n3", "n2", "n1"]),
+    Row([Group("gate_sink", None, False, [island("g", GATE_SINK, "vss")]),
+         Group("sink", None, False, [folded_stack("vss", "n", SINK)])],
+        below=[("g", "n")], above=["nbias"], over=["n5", "n4", "n3", "n2", "n1"]),
     Row([Group("diode2", "m", True, [island("m", DIODE2_DUMMY, "m", DIODE2, "n", DIODE2, "m", DIODE2, "n", DIODE2, "m",
                                             DIODE2, "n", DIODE2, "m", DIODE2_DUMMY, "m")])],
         below=["n"], above=["g"]),
@@ -56,28 +59,27 @@ ROWS = [
                                     island("a", PATH, "s", PATH, "b", PATH, "s", PATH, "a", PATH, "s", PATH, "b"),
                                     island("s", PATH_DUMMY, "s")])],
         below=["a"], above=["g", "b"]),
-    Row([Group("cascode", "k", True, [island("k", CASCODE, "vss", CASCODE, "k", CASCODE, "vss", CASCODE, "k", CASCODE,
-                                             "vss", CASCODE, "k")]),
-         Group("gate_sink", None, False, [island("g", GATE_SINK, "vss")])],
-        below=["vss", "g"], above=[("g", "nbias")]),
-    Row([Group("quad_low", "y", True, [island("m", DIODE1, "y"), island("y", FOLLOWER, "k")])],
-        below=["k", "m"], above=["s", "m"]),
-    Row([Group("quad_high", "y", True, [island("k", FOLLOWER, "y"), island("y", DIODE1, "m")])],
-        below=["k", "m"], above=["s", "m"]),
+    Row([Group("drop1", "x", True, [island("x", DROP1, "w", DROP1, "x")]),
+         Group("drop2", "w", True, [island("w", DROP2, "g", DROP2, "w")]),
+         Group("cascode", "k", True, [island("k", CASCODE, "vss", CASCODE, "k", CASCODE, "vss", CASCODE, "k", CASCODE,
+                                             "vss", CASCODE, "k")])],
+        below=[("w", "g", "vss")], above=[("w", "g")]),
     Row([Group("lift", "x", True, [island("x", LIFT, "lift", LIFT, "vss")])],
-        below=["vss"], above=["n"], local=["lift"]),
-    Row([Group("lift_source", "vdd", False, [island("vdd", LIFT_SOURCE, "x")]),
-         Group("drop1", "x", True, [island("x", DROP1, "w", DROP1, "x")]),
-         Group("drop2", "w", True, [island("w", DROP2, "g", DROP2, "w")])],
-        below=[("x", "w", "g")], above=[("pbias", "w", "g")]),
-    Row([Group("source", "vdd", False, [folded_stack("vdd", "y", SOURCE)])],
-        below=["y"], above=["pbias"], over=["y5", "y4", "y3", "y2", "y1"]),
+        below=["vss"], above=["n"], local=["lift"], beside_hold=True),
+    Row([Group("quad_low", "y", True, [island("y", FOLLOWER, "follower_mid"), island("y", DIODE1, "diode1_mid")])],
+        below=[("follower_mid", "diode1_mid")], above=["s", "m"], beside_hold=True),
+    Row([Group("quad_high", "y", True, [island("diode1_mid", DIODE1, "m"), island("follower_mid", FOLLOWER, "k")])],
+        below=[("m", "follower_mid", "k"), "diode1_mid"], above=[("m", "s")], beside_hold=True),
+    Row([Group("lift_source", "vdd", False, [island("x", LIFT_SOURCE, "vdd")]),
+         Group("source", "vdd", False, [folded_stack("vdd", "y", SOURCE)])],
+        below=[("x", "y")], above=["pbias"], over=["y5", "y4", "y3", "y2", "y1"]),
 ]
 
-# Vertical met2, one x a net. The chain nodes a and b share a column outside the hold capacitor, so that the
-# cells of the chain join by abutment and their wiring stays off the vss plate.
-TRUNK_X = {"vdd": 2.0, "pbias": 3.0, "x": 19.5, "s": 20.5, "m": 22.0, "k": 24.5, "y": 26.0, "n": 34.4,
-           "a": 36.5, "b": 36.5, "w": 38.0, "g": 39.0, "vss": 40.5, "nbias": 50.0}
+# Vertical met2, one x a net, all left of the hold capacitor. The chain nodes a and b share a column, so that
+# the cells of the chain join by abutment.
+TRUNK_X = {"vdd": 2.0, "pbias": 3.0, "nbias": 4.0, "x": 15.0, "m": 20.9, "follower_mid": 22.0, "w": 20.0,
+           "y": 25.0, "g": 30.0, "s": 31.0, "a": 36.5, "b": 36.5, "k": 38.5, "diode1_mid": 39.4, "n": 40.3,
+           "vss": 41.6}
 RAILS = ["vdd", "vss", "pbias", "nbias"]
 PORTS = ["vdd", "vss", "a", "b", "pbias", "nbias"]
 RAIL_HALF = 0.2
@@ -90,29 +92,33 @@ EDGE = 0.64                # half the well space, so that stacked cells keep it
 SD = 0.29                  # contacted diffusion between and beside gates
 ISLAND_SPACE = 0.27
 SUBSTRATE_SPACE = 0.39     # n+ diffusion and p+ tap beyond a neighbouring well
+SAME_BODY_SPACE = 0.64     # groups on one body, implants 0.39 apart
 ENDCAP = 0.13
 GATE_CONTACT = 0.325       # from the diffusion edge to the poly contact's centre, 0.235 um clear of p+
 BUS_FIRST = 0.45           # from the diffusion edge to the nearest bus below
 BUS_PITCH = 0.5
 BUS_HALF = 0.15
+BUS_SPACE = 0.14
 TAP_HALF = 0.17
 LI_HALF = CONTACT / 2
 LICON_PITCH = 0.5
 OVER_WIDTH = 0.23          # met1 straps across a stack, each over one mcon
 LVTN_ENCLOSURE = 0.18
 
-# HOLD CAPACITOR, over the upper left of the cell
-# The kit's deck and Magic allow devices, li, met1 and met2 under capm but no via2 next to it, so both plates
-# are strapped beside it.
+# HOLD CAPACITOR, right of the quad and the lift
 HOLD_SIDE = 31.5
-HOLD_LEFT = 0.9
-HOLD_TOP_MARGIN = 0.9
+HOLD_CLEARANCE = 0.5       # capm to the nearest well or conductor below met2
 PLATE_ENCLOSURE = 0.2      # met3 beyond capm
 TOP_PLATE_INSET = 0.195    # met4 inside capm
 VIA3_PITCH = 1.2
-# Magic keeps other met3 1.34 um from capm, and the kit's deck 1.2 um from the plate grown by 0.14.
+# Both plates are strapped left of capm. Magic keeps other met3 1.34 um from capm, and the vss via2 is
+# kept as far. The kit's KLayout deck reads a met3 or met4 strap of 3 um or less as too close to the plate
+# it joins, so the bottom plate's met3 runs on to the vss rail and the top plate's strap is wider.
+VIA2_TO_CAP = 1.4
 ISLAND_SPACE_TO_CAP = 1.4
 ISLAND_HALF = 0.4
+WIDE_METAL = 3.2
+WIDE_SPACE = 0.4           # met3 next to a plate wider than 3 um
 
 
 def snap(value):
@@ -140,9 +146,27 @@ def group_width(group):
 
 
 def group_gap(left, right):
+    if left.well == right.well:
+        return SAME_BODY_SPACE
     if left.well and right.well:
         return NWELL_SPACE + 2 * NWELL_ENCLOSURE
     return NWELL_ENCLOSURE + SUBSTRATE_SPACE
+
+
+def row_bottom(row, y0):
+    """The lowest shape of a row, the edge of its tap strip's well or implant."""
+    return y0 - BUS_FIRST - BUS_PITCH * len(levels(row.below)) - TAP_HALF - NWELL_ENCLOSURE
+
+
+def row_top(row, y0):
+    """The highest shape of a row, its top bus or the poly and npc round its top gate contacts."""
+    return y0 + row_height(row) + GATE_CONTACT + BUS_PITCH * (len(levels(row.above)) - 1) + NPC_CONTACT / 2
+
+
+def row_right(row, groups):
+    """The right edge of a row's last well or implant."""
+    group, x = groups[-1]
+    return x + group_width(group) + NWELL_ENCLOSURE
 
 
 def placement():
@@ -156,6 +180,12 @@ def placement():
         else:
             previous, previous_y, _ = placed[-1]
             y = previous_y + row_height(previous) + NWELL_ENCLOSURE + NWELL_SPACE + under + BUS_PITCH * below
+
+            # room for the hold capacitor above the rows beside it
+            if previous.beside_hold and not row.beside_hold:
+                first = next(index for index, (other, *_) in enumerate(placed) if other.beside_hold)
+                floor = row_top(*placed[first - 1][:2]) + HOLD_CLEARANCE
+                y = max(y, floor + HOLD_SIDE + HOLD_CLEARANCE + (y - row_bottom(row, y)))
         x = LEFT
         groups = []
         for index, group in enumerate(row.groups):
@@ -209,6 +239,7 @@ class Cell:
 
 
 def draw_row(cell, row, y0, groups):
+    """One row of groups, its buses and tap strips. Neighbouring groups on one body share a tap strip."""
     below = levels(row.below)
     above = levels(row.above)
     below_y = [y0 - BUS_FIRST - BUS_PITCH * level for level in range(len(below))]
@@ -229,6 +260,7 @@ def draw_row(cell, row, y0, groups):
         gates, diffusions = fingers(group, x)
         x0, x1 = x, snap(x + group_width(group))
         group_height = max(gate.w for item in group.islands for gate in item.gates)
+        own_contact_y = y0 + group_height + GATE_CONTACT  # a group lower than its row reaches the buses in li
         p_type = group.well is not None
 
         # diffusion, implants, wells
@@ -241,14 +273,17 @@ def draw_row(cell, row, y0, groups):
                      y0 + group_height + LVTN_ENCLOSURE)
         if p_type:
             cell.wells.append((group.well, snap(x0 - NWELL_ENCLOSURE), snap(tap_y - TAP_HALF - NWELL_ENCLOSURE),
-                               snap(x1 + NWELL_ENCLOSURE), snap(y0 + height + NWELL_ENCLOSURE)))
+                               snap(x1 + NWELL_ENCLOSURE), snap(y0 + group_height + NWELL_ENCLOSURE)))
 
         # tap strip, its li and its met1 bus
         cell.box("tap", x0, tap_y - TAP_HALF, x1, tap_y + TAP_HALF)
         cell.box("nsdm" if p_type else "psdm", x0 - IMPLANT_ENCLOSURE, tap_y - TAP_HALF - IMPLANT_ENCLOSURE,
                  x1 + IMPLANT_ENCLOSURE, tap_y + TAP_HALF + IMPLANT_ENCLOSURE)
         cell.box("li", x0, tap_y - 0.125, x1, tap_y + 0.125)
-        cell.box("met1", x0, tap_y - BUS_HALF, x1, tap_y + BUS_HALF)
+        strip = x0
+        if cell.taps and cell.taps[-1][:2] == (body(group), tap_y):
+            strip = cell.taps.pop()[2]
+        cell.box("met1", strip, tap_y - BUS_HALF, x1, tap_y + BUS_HALF)
         position = x0 + 0.2
         count = 0
         while position + CONTACT <= x1 - 0.2:
@@ -257,7 +292,7 @@ def draw_row(cell, row, y0, groups):
                 cell.mcon(position + LI_HALF, tap_y)
             position += LICON_PITCH
             count += 1
-        cell.taps.append((body(group), tap_y, x0, x1))
+        cell.taps.append((body(group), tap_y, strip, x1))
 
         # diffusion contacts and their way to the buses
         for net, centre, diffusion_height in diffusions:
@@ -299,20 +334,21 @@ def draw_row(cell, row, y0, groups):
                     cell.mcon(middle, bus)
                     cell.buses[(bus, gate.net)].append(middle)
                 continue
-            cell.box("poly", left, y0 - ENDCAP, right, contact_y + 0.185)
+            cell.box("poly", left, y0 - ENDCAP, right, own_contact_y + 0.185)
             bus = level_of(gate.net, above, above_y)
             if bus is None:
                 raise ValueError(f"no bus for the gate {gate.net} in {group.name}")
-            if bus == contact_y:
-                poly_contact(cell.draw, middle, contact_y)
+            if bus == own_contact_y:
+                poly_contact(cell.draw, middle, own_contact_y)
             else:
-                cell.li_contact(middle, contact_y)
-                cell.box("li", middle - LI_HALF, contact_y, middle + LI_HALF, bus + 0.1)
+                cell.li_contact(middle, own_contact_y)
+                cell.box("li", middle - LI_HALF, own_contact_y, middle + LI_HALF, bus + 0.1)
                 cell.mcon(middle, bus)
             cell.buses[(bus, gate.net)].append(middle)
 
 
 def draw_buses(cell):
+    spans = collections.defaultdict(list)
     for key, xs in cell.buses.items():
         if key[0] == "over":
             _, y, net = key
@@ -322,6 +358,14 @@ def draw_buses(cell):
         if net in TRUNK_X:
             xs = xs + [TRUNK_X[net]]
         cell.box("met1", min(xs) - 0.2, y - BUS_HALF, max(xs) + 0.2, y + BUS_HALF)
+        spans[y].append((min(xs) - 0.2, max(xs) + 0.2, net))
+
+    # nets that share a level
+    for y, level in spans.items():
+        level.sort()
+        for (_, right, net), (left, _, other) in zip(level, level[1:]):
+            if left - right < BUS_SPACE - 1e-6:
+                raise ValueError(f"the {net} and {other} buses meet at y = {y:.3f}")
 
 
 def draw_trunks(cell, height, hold):
@@ -355,14 +399,31 @@ def draw_trunks(cell, height, hold):
             cell.draw.label("met2", net, x, snap(height - 0.3 if net == "b" else 0.3))
 
 
-def draw_hold(cell, height):
-    """The hold capacitor with its bottom plate strapped to the vss rail and its top plate to the n trunk."""
-    x0 = HOLD_LEFT
-    y1 = snap(height - HOLD_TOP_MARGIN)
-    y0 = snap(y1 - HOLD_SIDE)
-    x1 = snap(x0 + HOLD_SIDE)
+def hold_place(placed):
+    """The hold capacitor's capm as (x0, y0), right of the rows beside it and centred on their height."""
+    band = [index for index, (row, *_) in enumerate(placed) if row.beside_hold]
+    floor = row_top(*placed[band[0] - 1][:2]) + HOLD_CLEARANCE
+    ceiling = row_bottom(*placed[band[-1] + 1][:2]) - HOLD_CLEARANCE
+    if ceiling - floor < HOLD_SIDE - 0.01:
+        raise ValueError("the hold capacitor does not fit beside its rows")
+    right = max(row_right(row, groups) for row, _, groups in (placed[index] for index in band))
+    x0 = max(right + HOLD_CLEARANCE, TRUNK_X["vss"] + VIA2_TO_CAP,
+             TRUNK_X["n"] + ISLAND_HALF + ISLAND_SPACE_TO_CAP)
+    return snap(x0), snap((floor + ceiling - HOLD_SIDE) / 2)
+
+
+def draw_hold(cell, placed):
+    """The hold capacitor with its bottom plate on the vss rail and its top plate on the n trunk."""
+    x0, y0 = hold_place(placed)
+    x1, y1 = snap(x0 + HOLD_SIDE), snap(y0 + HOLD_SIDE)
+    rail = TRUNK_X["vss"]
+    trunk = TRUNK_X["n"]
+    plate_left = snap(rail - 0.3)
+    if trunk + ISLAND_HALF + WIDE_SPACE > plate_left:
+        raise ValueError("the n island is too close to the bottom plate")
+
     cell.box("capm", x0, y0, x1, y1)
-    cell.box("met3", x0 - PLATE_ENCLOSURE, y0 - PLATE_ENCLOSURE, x1 + PLATE_ENCLOSURE, y1 + PLATE_ENCLOSURE)
+    cell.box("met3", plate_left, y0 - PLATE_ENCLOSURE, x1 + PLATE_ENCLOSURE, y1 + PLATE_ENCLOSURE)
     cell.box("met4", x0 + TOP_PLATE_INSET, y0 + TOP_PLATE_INSET, x1 - TOP_PLATE_INSET, y1 - TOP_PLATE_INSET)
     count = int((HOLD_SIDE - 0.6) / VIA3_PITCH) + 1
     first = (HOLD_SIDE - (count - 1) * VIA3_PITCH) / 2
@@ -370,17 +431,13 @@ def draw_hold(cell, height):
         for column in range(count):
             cell.square("via3", snap(x0 + first + column * VIA3_PITCH), snap(y0 + first + row * VIA3_PITCH), VIA3)
 
-    # bottom plate: a tab along the lower edge out to the vss rail
-    rail = TRUNK_X["vss"]
-    vss_y = snap(y0 - PLATE_ENCLOSURE + 0.3)
-    cell.box("met3", x1, y0 - PLATE_ENCLOSURE, rail + 0.3, y0 - PLATE_ENCLOSURE + 0.6)
+    # bottom plate, its met3 carried on over the vss rail
+    vss_y = snap(y0 + 1.0)
     cell.square("via2", rail, vss_y, VIA2)
 
-    # top plate: met4 out to a met3 island on the n trunk
-    trunk = TRUNK_X["n"]
-    assert trunk - ISLAND_HALF >= x1 + ISLAND_SPACE_TO_CAP
+    # top plate, a wide met4 strap out to a met3 island on the n trunk
     n_y = snap((y0 + y1) / 2)
-    cell.box("met4", x1 - 1.0, n_y - 0.3, trunk + ISLAND_HALF, n_y + 0.3)
+    cell.box("met4", trunk - ISLAND_HALF, n_y - WIDE_METAL / 2, x0 + 1.0, n_y + WIDE_METAL / 2)
     cell.box("met3", trunk - ISLAND_HALF, n_y - ISLAND_HALF, trunk + ISLAND_HALF, n_y + ISLAND_HALF)
     cell.square("via3", trunk, n_y, VIA3)
     cell.square("via2", trunk, n_y, VIA2)
@@ -388,16 +445,21 @@ def draw_hold(cell, height):
 
 
 def draw_wells(cell):
-    """Each group's well, joined to the well of the same net in the row above where they face each other."""
+    """Each group's well, joined to the well of the same net beside it or in the next row where they face."""
     for net, *corners in cell.wells:
         cell.box("nwell", *corners)
-    for lower in cell.wells:
-        for upper in cell.wells:
-            if lower[0] != upper[0] or not 0 < upper[2] - lower[4] <= NWELL_SPACE + 0.01:
+    for first in cell.wells:
+        for second in cell.wells:
+            if first[0] != second[0]:
                 continue
-            left, right = max(lower[1], upper[1]), min(lower[3], upper[3])
-            if right > left:
-                cell.box("nwell", left, lower[4], right, upper[2])
+            if 0 < second[2] - first[4] <= NWELL_SPACE + 0.01:
+                left, right = max(first[1], second[1]), min(first[3], second[3])
+                if right > left:
+                    cell.box("nwell", left, first[4], right, second[2])
+            if 0 < second[1] - first[3] <= NWELL_SPACE + 0.01:
+                bottom, top = max(first[2], second[2]), min(first[4], second[4])
+                if top > bottom:
+                    cell.box("nwell", first[3], bottom, second[1], top)
 
 
 def build(name="pyro_prcell"):
@@ -408,7 +470,7 @@ def build(name="pyro_prcell"):
     row, y0, _ = placed[-1]
     height = snap(y0 + row_height(row) + NWELL_ENCLOSURE + EDGE)
     draw_wells(cell)
-    hold = draw_hold(cell, height)
+    hold = draw_hold(cell, placed)
     draw_buses(cell)
     draw_trunks(cell, height, hold)
     return cell.draw.cell
@@ -431,6 +493,10 @@ def finger_map():
     return "\n".join(lines)
 
 
+QUAD_DEVICES = {frozenset({"y", "follower_mid"}): "follower1", frozenset({"follower_mid", "k"}): "follower2",
+                frozenset({"y", "diode1_mid"}): "diode1a", frozenset({"diode1_mid", "m"}): "diode1b"}
+
+
 def device_name(group, item, index):
     """The schematic device that a finger belongs to, or 'dummy'."""
     gate = item.gates[index]
@@ -440,7 +506,7 @@ def device_name(group, item, index):
     if group.name == "path":
         return "path_a" if "a" in nets else "path_b"
     if group.name.startswith("quad"):
-        return "diode1" if gate.net == "m" else "follower"
+        return QUAD_DEVICES[frozenset(nets)]
     if group.name == "lift":
         return "lift1" if "x" in nets else "lift2"
     return group.name

@@ -12,9 +12,12 @@ SCRIPT = LAYOUT / "pyro_prcell.py"
 spec = importlib.util.spec_from_file_location("pyro_prcell_layout", SCRIPT)
 layout = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(layout)
+LAYER = sys.modules["sky130"].LAYER
 
-SCHEMATIC_FINGERS = {"path_a": 3, "path_b": 3, "follower": 2, "diode1": 2, "cascode": 6, "diode2": 6, "lift1": 1,
-                     "lift2": 1, "lift_source": 1, "drop1": 2, "drop2": 2, "gate_sink": 1, "source": 12, "sink": 12}
+SCHEMATIC_FINGERS = {"path_a": 3, "path_b": 3, "follower1": 1, "follower2": 1, "diode1a": 1, "diode1b": 1,
+                     "cascode": 6, "diode2": 6, "lift1": 1, "lift2": 1, "lift_source": 1, "drop1": 2, "drop2": 2,
+                     "gate_sink": 1, "source": 12, "sink": 12}
+QUAD_SOURCES = {"follower1": "y", "follower2": "follower_mid", "diode1a": "y", "diode1b": "diode1_mid"}
 
 
 def placed_fingers():
@@ -29,6 +32,10 @@ def placed_fingers():
 
 def group_fingers(name):
     return [finger for finger in placed_fingers() if finger[1] == name]
+
+
+def group_named(name):
+    return next(group for row in layout.ROWS for group in row.groups if group.name == name)
 
 
 def row_of(name):
@@ -68,22 +75,30 @@ def test_dummies_are_shorted_to_their_wells():
 
 
 def test_diode1_and_the_follower_share_one_centroid():
-    quad = group_fingers("quad_low") + group_fingers("quad_high")
+    quad = {finger[0]: (finger[3], finger[4]) for finger in group_fingers("quad_low") + group_fingers("quad_high")}
+    assert set(quad) == set(QUAD_SOURCES)
     centroids = {}
-    for device in ("diode1", "follower"):
-        points = [(finger[3], finger[4]) for finger in quad if finger[0] == device]
-        centroids[device] = tuple(sum(axis) / len(points) for axis in zip(*points))
-    assert centroids["diode1"] == pytest.approx(centroids["follower"], abs=0.3)
-    rows = {finger[4] for finger in quad}
-    assert len(rows) == 2
+    for pair in (("diode1a", "diode1b"), ("follower1", "follower2")):
+        points = [quad[device] for device in pair]
+        assert points[0][0] != points[1][0] and points[0][1] != points[1][1]
+        centroids[pair[0]] = tuple(sum(axis) / 2 for axis in zip(*points))
+    assert centroids["diode1a"] == pytest.approx(centroids["follower1"], abs=0.01)
+
+
+def test_quad_devices_have_their_sources_on_one_side():
+    for name in ("quad_low", "quad_high"):
+        for item in group_named(name).islands:
+            device = layout.device_name(group_named(name), item, 0)
+            assert item.nets[0] == QUAD_SOURCES[device]
 
 
 def test_each_stack_is_one_row_of_series_units():
     for name, bottom, top in (("source", "vdd", "y"), ("sink", "vss", "n")):
-        nets = layout.ROWS[row_of(name)].groups[0].islands[0].nets
+        group = group_named(name)
+        assert len(group.islands) == 1
+        nets = group.islands[0].nets
         assert nets[0] == nets[-1] == bottom and nets[len(nets) // 2] == top
         assert nets == nets[::-1]
-        assert len(layout.ROWS[row_of(name)].groups) == 1
 
 
 def test_one_well_for_each_body_node():
@@ -104,3 +119,13 @@ def test_wells_keep_their_space():
 def test_every_port_is_labelled_in_the_top_cell():
     cell = layout.build()
     assert {label.text for label in cell.labels} == {"vdd", "vss", "a", "b", "pbias", "nbias"}
+
+
+def test_nothing_below_met3_under_the_hold_capacitor():
+    # The kit's capm.10 flags every edge of nwell, diff, tap, poly, li or met1 inside capm.
+    cell = layout.build()
+    capm = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == LAYER["capm"]]
+    assert len(capm) == 1
+    above = {LAYER[name] for name in ("capm", "met3", "via3", "met4")}
+    below = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) not in above]
+    assert not gdstk.boolean(capm, below, "and")

@@ -247,3 +247,24 @@ The first cell bench required 4 UT across every device of the drain shift. It vo
 
 - Cause: the drop diodes are diode-connected lvt devices at 1 nA a square, whose VSG falls under 4 UT at hot, fast corners, and lift1 is the upper half of a series pair, which works in triode.
 - Fix: the bench requires 4 UT across the translinear loop devices, the lift pair as a whole and the current sources, and only that the drop diodes conduct (VSG above zero).
+
+## Hold capacitor of the pseudo-resistor cell over its devices
+
+The first drawing of pyro_prcell placed the 31.5 um hold MIM over the upper rows, and it passed signoff's DRC. The kit's own KLayout deck (sky130A.lydrc with its FEOL checks on) reported 345 capm.10 items, one for each edge of a well, diffusion, tap, poly, li or met1 shape under capm, and capm.2b for the two met2 rails under it.
+
+- Cause: capm must not straddle any of those layers, and the deck flags every edge of them inside capm, so only a sheet that covers the whole capacitor may lie under it. Signoff's deck does not carry the rule.
+- Fix: the capacitor stands right of the quad and the lift, with no shape below met3 under it, and a layout test checks this. To hold the area, the gate sink shares the sink row, the lift source shares the source row, and the drop diodes share the cascode row. The cell grew from 3465 to 5200 um2, of which about 560 um2 is the larger diode1 and follower.
+
+## Top plate strap of the hold capacitor read as a spacing error
+
+With the hold capacitor beside the devices, the kit's KLayout deck reported m4.5ab where a 3 um wide met4 strap joined the top plate.
+
+- Cause: the deck takes wide metal as what survives shrinking by 1.5 um and growing back, so a strap of exactly 3 um is narrow, and its edge where it meets the plate is read as narrow metal 0 um from wide metal.
+- Fix: the strap is 3.2 um wide, and the bottom plate's met3 is one rectangle carried on over the vss rail rather than a narrow tab.
+
+## Cascode node k doubled by a tall row
+
+When the cascode moved into the row of the 10 um drop diodes, the extracted capacitance on k rose from 48 to 94 fF and on g from 60 to 88 fF.
+
+- Cause: every group's well and gate poly reached the top of its row, so the 4 um cascode got a 10 um well on k and 6 um of extra poly on g.
+- Fix: each group's well ends at its own diffusion, and a group lower than its row takes its gates up to the buses in li. k reads 42 fF and g 65 fF. The lift source, whose well had to reach the row top to join the vdd well above, now sits beside the source stack at the same height.
