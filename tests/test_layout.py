@@ -1,4 +1,5 @@
 import collections
+import hashlib
 import importlib.util
 import pathlib
 import sys
@@ -63,3 +64,15 @@ def test_neighbours_in_a_row_belong_to_different_legs():
 def test_every_port_is_labelled_in_the_top_cell():
     cell = layout.build()
     assert {label.text for label in cell.labels} == {"ain", "aout", "rin", "rout", "vcas", "vss"}
+
+
+def test_array_is_drawn_shape_for_shape_as_before_the_shared_kit_table():
+    # Digest of the array's shapes and labels in nm, taken from the GDS of commit 0539c39, which drew
+    # the array with its own layer table.
+    cell = layout.build()
+    shapes = sorted((polygon.layer, polygon.datatype, tuple(tuple(round(value * 1000) for value in point)
+                     for point in polygon.points)) for polygon in cell.polygons)
+    labels = sorted((label.text, label.layer, label.texttype, round(label.origin[0] * 1000),
+                     round(label.origin[1] * 1000)) for label in cell.labels)
+    digest = hashlib.sha256(repr((shapes, labels)).encode()).hexdigest()
+    assert digest == "0715d18ecbb055a166e1962729f587a823fa6a634b898b285d622c45b1c181cd"
