@@ -23,7 +23,7 @@ THD_PEAK_A = 50e-9
 
 # Each rig runs as a deck of its own, because an analysis solves every circuit of its deck and only
 # the first rig needs the 2 s transient.
-DECKS = ("rig", "ota", "channel")
+DECKS = ("rig_sweep", "rig", "ota", "channel")
 
 
 class FitError(Exception):

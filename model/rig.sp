@@ -33,10 +33,6 @@ if abs(i(vsum)) > 0.5n
   echo "Error: the rig's chain and front end are not in the working state"
 end
 
-* CHAIN, BUFFER AND ATTENUATOR
-tran 1m 2 0 2m
-wrdata ramp.data i(vsum) i(vsens_rig) v(ota_out_rig) v(vcm_rig) v(out_rig)
-
 * FEEDBACK ADMITTANCE
 ac dec 10 1 100k
 wrdata feedback.data i(vsum)

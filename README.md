@@ -115,7 +115,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 ## Design notes
 
-- Mirrors are built from units 2 um wide a finger and 4 um long, repeated in series where a mirror needs area, because the PDK's narrow-width and length shifts skew ratios set by size at nanoamps. An NMOS unit of 2/4 carries about 5 nA and a PMOS unit of 2/4 about 20 nA. The input bias I_B is four PMOS units, 78.7 nA at tt (doc/failures.md, stacked bias diodes).
+- Mirrors are built from equal units, 2/4 on the pbias line and 4/4 on the nbias line, repeated in series where a mirror needs area, because the PDK's narrow-width and length shifts skew ratios set by size at nanoamps. Every unit and every finger is a device of its own, in the schematics as in the drawn blocks, because the kit's corner models give a many-finger device another current per finger (doc/failures.md). A PMOS unit of 2/4 carries about 20 nA and an NMOS unit of 4/4 about 12 nA. The input bias I_B is four PMOS units.
 - In each pseudo-resistor cell Ix follows Id squared over the follower's current, so the cell's source and sink are stacks of six units, and the sinks copy the reference diode itself (nbias is joined to iref in the bias block). The z10 spread in mismatch fell from 13 % sigma at tt, and the table above gives its figure now.
 - Diode2 of each cell has its drain on a node of its own, and its gate is driven from that node through two lvt followers and two lvt diodes, so the drain sits 6 to 8 UT below the source. This keeps the translinear loop saturated where the lvt PMOS is fastest (fs and ff at 70 C) while the path devices keep their low density. A 2 pF MIM capacitor from the drain node to vss is that local loop's dominant pole, and the cellstep bench shows its step response. It returns to vss rather than vdd, so a supply step does not move all eight cells at once (rejection bench).
 - The sink is a series stack of six units, whose output resistance keeps Id fixed while the cell's level moves, and a PMOS cascode still holds the follower's VSD at one diode drop. `doc/failures.md` has the reasons for each change.
