@@ -67,7 +67,7 @@ datasheet: venv
 	$(PYTHON) tools/datasheet.py levels $(RUN) $(CONFIG) --into doc/datasheet.md
 	$(PYTHON) tools/datasheet.py transimpedance $(RUN)/spec/ac $(CONFIG) doc/img/transimpedance.png
 	$(PYTHON) tools/plot_pulse.py $(RUN)/spec/pulse/tt/pulse.data doc/img/pulse.png \
-	  --title "signoff run signoff/pyro.toml, pulse bench at tt, extracted array"
+	  --title "signoff run signoff/pyro.toml, pulse bench at tt, extracted drawn blocks"
 	$(PYTHON) model/records.py curves $(RUN) doc/img
 
 # Minimum detectable current at every corner, from the model that a finished run fitted.

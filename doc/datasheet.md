@@ -4,7 +4,7 @@ The channel reads the current of a PVDF pyroelectric film and gives the ADC of a
 
 The film's current enters a wide-swing cascode mirror that attenuates it 50:1, and a matched replica leg removes the attenuated input bias. A two-stage OTA holds the summing node at vcm and integrates the small current into a 6 pF MIM capacitor in parallel with a pseudo-resistor of eight series cells, about 200 MOhm in all. Each cell is a pair of weak-inversion PMOS path devices whose gates a source follower holds a fixed VSG above their shared source, so the cell conducts Ix tanh(V/2UT) and the chain gives R = 16 UT/Ix. A PMOS source follower of 80 nA drives the ADC, a static 10 pF or a sampling capacitor. Every current comes from one 100 nA reference, so the transimpedance follows UT and rises with temperature, as the cold and hot corners of the table show.
 
-The attenuator is drawn as a common-centroid array of 204 equal units with a ring of dummies, and every figure below is simulated with its extracted netlist. The other blocks are transistor schematics with junction areas and estimated wire loads.
+Three blocks are drawn: the attenuator as a common-centroid array of 204 equal units with a ring of dummies, the pseudo-resistor cell (used eight times) and the feedback capacitor as a 2 x 2 array of MIM plates. Every figure below is simulated with their extracted netlists. The other blocks are transistor schematics with junction areas and estimated wire loads.
 
 ## Pins
 
@@ -147,6 +147,14 @@ Sensor-referred noise density from the model, with the channel's .noise from the
 The attenuator array, drawn by `layout/pyro_atten.py`:
 
 ![Attenuator array](img/atten_layout.png)
+
+One pseudo-resistor cell, drawn by `layout/pyro_prcell.py`, with its 2 pF hold capacitor at the upper right:
+
+![Pseudo-resistor cell](img/prcell_layout.png)
+
+The feedback capacitor, drawn by `layout/pyro_cf.py`:
+
+![Feedback capacitor](img/cf_layout.png)
 
 ## Minimum detectable current
 
