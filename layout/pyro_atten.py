@@ -1,9 +1,6 @@
 """Draws pyro_atten as one common-centroid array of equal units and writes its GDS."""
 
-import argparse
-import pathlib
-
-from sky130 import CONTACT, VIA1, Drawing, poly_contact, write
+from sky130 import CONTACT, VIA1, Drawing, poly_contact, command_line
 
 # ARRAY
 # Six rows of 34 units inside a ring of dummies. Main and replica alternate as a checkerboard, which is
@@ -235,16 +232,7 @@ def unit_map():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", type=pathlib.Path, nargs="?", default=pathlib.Path("build/gds/pyro_atten.gds"))
-    parser.add_argument("--map", action="store_true", help="print the unit map and the array's size, and draw nothing")
-    arguments = parser.parse_args()
-    if arguments.map:
-        (x0, y0), (x1, y1) = build().bounding_box()
-        print(unit_map())
-        print(f"size = {x1 - x0:.2f} x {y1 - y0:.2f} um")
-        return
-    write([build()], arguments.output)
+    command_line(__doc__, build, unit_map, "print the unit map and the array's size, and draw nothing")
 
 
 if __name__ == "__main__":

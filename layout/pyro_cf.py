@@ -1,10 +1,8 @@
 """Draws pyro_cf, the feedback capacitor, as a 2 x 2 array of MIM plates and writes its GDS."""
 
-import argparse
 import math
-import pathlib
 
-from sky130 import MIM_ENCLOSURE, MIM_SPACE, MIM_VIA_ENCLOSURE, VIA3, Drawing, write
+from sky130 import MIM_ENCLOSURE, MIM_SPACE, MIM_VIA_ENCLOSURE, VIA3, Drawing, command_line
 
 # PLATES
 # Column, row, width and length of each capm plate, in the order of the schematic's instances
@@ -89,10 +87,7 @@ def build(name="pyro_cf"):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", type=pathlib.Path, nargs="?", default=pathlib.Path("build/gds/pyro_cf.gds"))
-    arguments = parser.parse_args()
-    write([build()], arguments.output)
+    command_line(__doc__, build)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,11 @@
 """Draws pyro_prcell, one cell of the pseudo-resistor chain, and writes its GDS."""
 
-import argparse
 import collections
-import pathlib
 
 import gdstk
 
 from sky130 import (CONTACT, IMPLANT_ENCLOSURE, LI_CONTACT, NPC_CONTACT, NWELL_ENCLOSURE, NWELL_SPACE, VIA1, VIA2,
-                    VIA3, Drawing, poly_contact, write)
+                    VIA3, Drawing, poly_contact, command_line)
 
 Gate = collections.namedtuple("Gate", "net w l down", defaults=[False])  # down: contacted below the diffusion
 Island = collections.namedtuple("Island", "nets gates")
@@ -513,16 +511,7 @@ def device_name(group, item, index):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", type=pathlib.Path, nargs="?", default=pathlib.Path("build/gds/pyro_prcell.gds"))
-    parser.add_argument("--map", action="store_true", help="print the fingers of every row and the cell's size, and draw nothing")
-    arguments = parser.parse_args()
-    if arguments.map:
-        (x0, y0), (x1, y1) = build().bounding_box()
-        print(finger_map())
-        print(f"size = {x1 - x0:.2f} x {y1 - y0:.2f} um")
-        return
-    write([build()], arguments.output)
+    command_line(__doc__, build, finger_map, "print the fingers of every row and the cell's size, and draw nothing")
 
 
 if __name__ == "__main__":
