@@ -21,47 +21,47 @@ The attenuator array, the pseudo-resistor cell and the feedback capacitor are dr
 
 | figure | limit | tt | ss_cold | ff_hot | fs_hot | ss_hot | sf_cold |
 |---|---|---|---|---|---|---|---|
-| transimpedance at 10 Hz (MOhm) | 2.5 to 6.5 | 3.90 | 3.73 | 4.14 | 4.56 | 4.24 | 3.21 |
-| departure over 2 Hz to 50 Hz (dB) | at most 3 | 0.540 | 0.619 | 0.479 | 0.576 | 0.502 | 0.467 |
-| THD at 50 nA peak, 10 Hz (%) | at most 5 | 1.91 | 2.03 | 1.82 | 2.20 | 1.93 | 1.52 |
-| input noise, 2 Hz to 50 Hz (pA rms) | at most 60 | 29.0 | 29.8 | 28.4 | 28.6 | 28.5 | 29.6 |
-| output offset, worst of 30 samples (mV) | at most 60 | 27.0 | 27.6 | 27.0 |  |  |  |
-| test-mode transimpedance against sensor path (%) | at most 3 | 0.000616 | 0.000563 | 0.000725 | 0.000745 | 0.000801 | 0.000530 |
+| transimpedance at 10 Hz (MOhm) | 2.5 to 6.5 | 3.90 | 3.62 | 4.24 | 4.24 | 4.15 | 3.56 |
+| departure over 2 Hz to 50 Hz (dB) | at most 3 | 0.539 | 0.584 | 0.501 | 0.501 | 0.480 | 0.566 |
+| THD at 50 nA peak, 10 Hz (%) | at most 5 | 1.98 | 1.98 | 1.93 | 1.92 | 1.82 | 2.29 |
+| input noise, 2 Hz to 50 Hz (pA rms) | at most 60 | 29.0 | 29.9 | 28.4 | 28.6 | 28.5 | 29.6 |
+| output offset, worst of 30 samples (mV) | at most 60 | 28.9 | 27.7 | 29.1 |  |  |  |
+| test-mode transimpedance against sensor path (%) | at most 3 | 0.000616 | 0.000553 | 0.000755 | 0.000731 | 0.000796 | 0.000534 |
 | supply current with the reference (uA) | at most 1.1 at tt | 0.571 |  |  |  |  |  |
-| model against transistors (%) | at most 5 | 0.318 | 0.455 | 0.195 | 0.206 | 0.114 | 0.528 |
+| model against transistors (%) | at most 5 | 0.483 | 0.525 | 0.326 | 0.339 | 0.163 | 0.861 |
 | 2 nA pulse, peak output over peak current (MOhm) | 3.4 to 4.6 at tt | 3.90 |  |  |  |  |  |
-| 50 nA pulse, peak output over peak current (MOhm) | 2.5 to 6.5 | 4.13 | 3.97 | 4.33 | 4.84 | 4.46 | 3.33 |
-| phase margin at unity feedback (deg) | at least 45 | 71.0 | 77.0 | 63.3 | 63.5 | 61.4 | 77.1 |
-| phase margin of the transimpedance loop (deg) | at least 45 | 73.7 | 79.4 | 66.6 | 66.8 | 64.7 | 79.7 |
-| start-up to within 10 mV, worst of five starts (ms) | at most 50 | 13.1 | 16.6 | 11.1 | 11.5 | 13.6 | 15.4 |
-| overload recovery, 20 ms after 200 nA (mV) | at most 20 (stretch) | 0.0576 | 0.0689 | 0.0425 | 0.0422 | 0.0503 | 0.0684 |
+| 50 nA pulse, peak output over peak current (MOhm) | 2.5 to 6.5 | 4.14 | 3.84 | 4.47 | 4.47 | 4.36 | 3.59 |
+| phase margin at unity feedback (deg) | at least 45 | 70.6 | 76.8 | 63.0 | 62.7 | 61.6 | 77.7 |
+| phase margin of the transimpedance loop (deg) | at least 45 | 74.1 | 79.7 | 67.2 | 66.9 | 65.8 | 80.6 |
+| start-up to within 10 mV, worst of five starts (ms) | at most 50 | 14.3 | 18.0 | 12.0 | 12.0 | 14.8 | 19.0 |
+| overload recovery, 20 ms after 200 nA (mV) | at most 20 (stretch) | 0.00103 | 0.00104 | 0.482 | 0.436 | 0.000532 | 0.00117 |
 | supply current with the reference (uA) | at most 0.6 at tt (stretch) | 0.571 |  |  |  |  |  |
-| least input level in a -200 nA overload (V) | at least -0.1 | -0.0217 | -0.0191 | -0.0252 | -0.0240 | -0.0260 | -0.0201 |
-| transimpedance in 30 mismatch samples (MOhm) | 2.5 to 6.5 | 3.64 to 4.10 | 3.47 to 3.93 | 3.89 to 4.33 | 4.29 to 4.77 | 3.98 to 4.44 | 2.98 to 3.39 |
-| transimpedance spread, sigma over mean | at most 0.04 at tt | 0.0290 |  |  |  |  |  |
-| THD in 30 mismatch samples, worst (%) | at most 5 | 2.52 | 2.73 | 2.50 | 3.08 | 2.70 | 2.07 |
-| least VSD in the cells' translinear loops (mV) | at least 118 | 203 | 191 | 209 | 147 | 238 | 175 |
-| step overshoot of the cells' drain-shift loop (%) | at most 20 | 1.67 | 0.680 | 2.18 | 0.686 | 3.34 | 0.329 |
-| output shift from a 50 nA sensor pulse in test mode (mV) | at most 2 | 1.66e-5 | 3.01e-5 | 8.81e-5 | 3.34e-5 | 0.000599 | 1.47e-5 |
+| least input level in a -200 nA overload (V) | at least -0.1 | -0.0254 | -0.0223 | -0.0295 | -0.0268 | -0.0297 | -0.0250 |
+| transimpedance in 30 mismatch samples (MOhm) | 2.5 to 6.5 | 3.72 to 4.10 | 3.44 to 3.82 | 4.07 to 4.43 | 4.07 to 4.43 | 3.97 to 4.34 | 3.39 to 3.76 |
+| transimpedance spread, sigma over mean | at most 0.04 at tt | 0.0251 |  |  |  |  |  |
+| THD in 30 mismatch samples, worst (%) | at most 5 | 2.93 | 3.01 | 2.89 | 2.85 | 2.67 | 3.28 |
+| least VSD in the cells' translinear loops (mV) | at least 118 | 188 | 179 | 202 | 160 | 224 | 173 |
+| step overshoot of the cells' drain-shift loop (%) | at most 20 | 3.65 | 1.71 | 7.07 | 3.67 | 6.00 | 1.44 |
+| output shift from a 50 nA sensor pulse in test mode (mV) | at most 2 | 3.38e-5 | 3.38e-5 | 0.000101 | 3.61e-5 | 5.61e-5 | 4.18e-5 |
 | sensor pad, least level through test mode (V) | at least -0.1 | -0.000785 | -0.000853 | -0.000792 | -0.000872 | -0.00113 | -0.000761 |
 | sensor pad, greatest level above vdd (V) | at most 0.1 | -1.37 | -1.15 | -1.62 | -1.57 | -1.22 | -1.20 |
-| output 20 ms after the return from test mode (mV) | at most 20 | 1.55 | 1.50 | 1.60 | 1.79 | 1.67 | 1.29 |
-| output shift from a 100 mV supply step in 1 us (mV) | at most 2 | 1.18 | 1.28 | 1.34 | 1.33 | 1.34 | 1.19 |
-| supply rejection at 10 Hz (dB) | at least 40 | 55.6 | 53.7 | 56.6 | 57.9 | 55.4 | 51.5 |
-| supply rejection at 1 kHz (dB) | at least 30 | 38.9 | 40.7 | 37.3 | 37.2 | 37.3 | 40.6 |
-| settling into test mode, to within 2 mV (ms) | at most 20 | 0.345 | 0.361 | 0.287 | 0.515 | 0.409 | 0.264 |
-| 10 pF sampled at 1 kS/s, gain against static load (%) | at most 1 | 0.0173 | 0.0436 | 0.0172 | 0.0209 | 0.0184 | 0.380 |
-| 10 pF sampled at 1 kS/s, THD of the held samples (%) | at most 5 | 1.91 | 2.03 | 1.81 | 2.21 | 1.93 | 1.60 |
-| output resistance at 10 Hz (MOhm) | at most 1 | 0.535 | 0.515 | 0.568 | 0.554 | 0.588 | 0.530 |
-| transimpedance at 10 Hz with iref at 90 nA (MOhm) | 2.5 to 6.5 | 4.33 | 4.14 | 4.58 | 5.04 | 4.70 | 3.56 |
-| transimpedance at 10 Hz with iref at 110 nA (MOhm) | 2.5 to 6.5 | 3.55 | 3.39 | 3.77 | 4.17 | 3.86 | 2.91 |
-| model: transimpedance at 10 Hz (MOhm) | 2.5 to 6.5 | 3.91 | 3.74 | 4.15 | 4.57 | 4.25 | 3.22 |
-| model: upper 3 dB edge (Hz) | at least 50 | 135 | 126 | 144 | 131 | 141 | 146 |
-| model: THD at 50 nA peak, 10 Hz (%) | at most 5 | 1.72 | 1.89 | 1.45 | 1.77 | 1.58 | 1.28 |
-| model: input noise, 2 Hz to 50 Hz (pA rms) | at most 60 | 28.7 | 29.4 | 28.2 | 28.4 | 28.2 | 29.2 |
-| tester procedure's 10 Hz gain against .ac (%) | at most 2 at tt | 0.451 |  |  |  |  |  |
+| output 20 ms after the return from test mode (mV) | at most 20 | 1.50 | 1.39 | 2.09 | 2.06 | 1.59 | 1.36 |
+| output shift from a 100 mV supply step in 1 us (mV) | at most 2 | 2.98 | 3.01 | 3.04 | 3.15 | 3.16 | 2.93 |
+| supply rejection at 10 Hz (dB) | at least 40 | 55.2 | 53.1 | 56.1 | 56.2 | 54.7 | 52.0 |
+| supply rejection at 1 kHz (dB) | at least 30 | 35.5 | 36.9 | 33.8 | 33.7 | 33.8 | 36.7 |
+| settling into test mode, to within 2 mV (ms) | at most 20 | 0.341 | 0.361 | 0.382 | 0.515 | 0.411 | 0.229 |
+| 10 pF sampled at 1 kS/s, gain against static load (%) | at most 1 | 0.0159 | 0.0280 | 0.215 | 0.194 | 0.0240 | 0.246 |
+| 10 pF sampled at 1 kS/s, THD of the held samples (%) | at most 5 | 1.97 | 1.98 | 1.88 | 1.90 | 1.81 | 2.47 |
+| output resistance at 10 Hz (MOhm) | at most 1 | 0.535 | 0.508 | 0.575 | 0.578 | 0.581 | 0.504 |
+| transimpedance at 10 Hz with iref at 90 nA (MOhm) | 2.5 to 6.5 | 4.33 | 4.02 | 4.70 | 4.68 | 4.60 | 3.96 |
+| transimpedance at 10 Hz with iref at 110 nA (MOhm) | 2.5 to 6.5 | 3.55 | 3.29 | 3.87 | 3.87 | 3.77 | 3.23 |
+| model: transimpedance at 10 Hz (MOhm) | 2.5 to 6.5 | 3.91 | 3.64 | 4.25 | 4.25 | 4.15 | 3.59 |
+| model: upper 3 dB edge (Hz) | at least 50 | 136 | 130 | 141 | 141 | 145 | 132 |
+| model: THD at 50 nA peak, 10 Hz (%) | at most 5 | 1.81 | 1.84 | 1.61 | 1.60 | 1.57 | 1.25 |
+| model: input noise, 2 Hz to 50 Hz (pA rms) | at most 60 | 28.7 | 29.5 | 28.2 | 28.4 | 28.2 | 29.2 |
+| tester procedure's 10 Hz gain against .ac (%) | at most 2 at tt | 0.494 |  |  |  |  |  |
 
-Generated from `build/signoff/pyro/spec/values.csv` with `signoff/pyro.toml` at commit 6955731. The figures are simulated on the transistor netlists (schematic blocks, extracted attenuator array).
+Generated from `build/signoff/pyro/spec/values.csv` with `signoff/pyro.toml` at commit 7322583. The figures are simulated on the transistor netlists (schematic blocks, extracted attenuator array, pseudo-resistor cells and feedback capacitor).
 
 <!-- end of results -->
 

@@ -6,29 +6,31 @@ Every bench prints the processor time of its own simulation as cpu_s (the decks 
 
 | configuration | bench | runs | corners | samples a corner | CPU-s a run | CPU-s in all |
 |---|---|---|---|---|---|---|
-| atten | atten | 90 | 3 | 30 | 1.1 | 98 |
-| pyro | ac | 6 | 6 |  | 5.1 | 31 |
-| pyro | capture | 1 | 1 |  | 50.7 | 51 |
-| pyro | cellstep | 6 | 6 |  | 25.7 | 154 |
-| pyro | entry | 6 | 6 |  | 7.4 | 44 |
-| pyro | isolation | 6 | 6 |  | 66.2 | 397 |
-| pyro | model | 6 | 6 |  | 23.7 | 142 |
-| pyro | noise | 6 | 6 |  | 5.0 | 30 |
-| pyro | offset | 90 | 3 | 30 | 4.7 | 424 |
-| pyro | overload | 6 | 6 |  | 29.4 | 177 |
-| pyro | pulse | 6 | 6 |  | 29.2 | 175 |
-| pyro | reference | 6 | 6 |  | 14.4 | 86 |
-| pyro | rejection | 6 | 6 |  | 28.4 | 171 |
-| pyro | sampling | 6 | 6 |  | 104.0 | 624 |
-| pyro | stability | 6 | 6 |  | 24.7 | 148 |
-| pyro | startup | 6 | 6 |  | 51.3 | 308 |
-| pyro | supply | 1 | 1 |  | 4.9 | 5 |
-| pyro | testmode | 6 | 6 |  | 13.2 | 79 |
-| pyro | thd | 186 | 6 | 30 | 13.2 | 2464 |
-| pyro | model (fault cf_plate_length) | 6 | 6 |  | 24.7 | 148 |
-| pyro | testmode (fault testmux_swapped_gate) | 6 | 6 |  | 12.7 | 76 |
+| atten | atten | 90 | 3 | 30 | 1.6 | 141 |
+| prcell | prcell | 3 | 3 |  | 1.1 | 3 |
+| cf | cf | 3 | 3 |  | 0.2 | 1 |
+| pyro | ac | 6 | 6 |  | 12.1 | 73 |
+| pyro | capture | 1 | 1 |  | 78.7 | 79 |
+| pyro | cellstep | 6 | 6 |  | 49.6 | 298 |
+| pyro | entry | 6 | 6 |  | 15.8 | 95 |
+| pyro | isolation | 6 | 6 |  | 100.5 | 603 |
+| pyro | model | 6 | 6 |  | 81.9 | 492 |
+| pyro | noise | 6 | 6 |  | 15.9 | 95 |
+| pyro | offset | 90 | 3 | 30 | 9.8 | 878 |
+| pyro | overload | 6 | 6 |  | 43.5 | 261 |
+| pyro | pulse | 6 | 6 |  | 43.8 | 263 |
+| pyro | reference | 6 | 6 |  | 27.1 | 163 |
+| pyro | rejection | 6 | 6 |  | 54.4 | 326 |
+| pyro | sampling | 6 | 6 |  | 223.2 | 1339 |
+| pyro | stability | 6 | 6 |  | 41.7 | 250 |
+| pyro | startup | 6 | 6 |  | 96.6 | 580 |
+| pyro | supply | 1 | 1 |  | 9.8 | 10 |
+| pyro | testmode | 6 | 6 |  | 22.0 | 132 |
+| pyro | thd | 186 | 6 | 30 | 19.1 | 3552 |
+| pyro | model (fault cf_plate_length) | 6 | 6 |  | 53.8 | 323 |
+| pyro | testmode (fault testmux_swapped_gate) | 6 | 6 |  | 17.9 | 108 |
 
-The bench runs take 5832 CPU-s in all.
-The whole CI run (`make sim` and `make test` under .ci/run) took 6000 CPU-s and 870 s of wall time on 8 cores.
+The bench runs take 10063 CPU-s in all.
+The whole CI run (`make sim` and `make test` under .ci/run) took 10302 CPU-s and 1904 s of wall time on 8 cores.
 
-Made by `make ci-cost` from `build/signoff/atten` and `build/signoff/pyro`.
+Made by `make ci-cost` from `build/signoff/atten` and `build/signoff/prcell` and `build/signoff/cf` and `build/signoff/pyro`.
