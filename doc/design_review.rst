@@ -294,3 +294,69 @@ the repairs of R3-1 to R3-3 changed the cell, the bias lines and the test mux.
        a MIM. This is the delta-sigma work's, which is not built yet. The repaired buffer's slices are
        what the replica repeats.
      - signoff/pending, item delta_sigma; the sampling bench on out.
+
+Drawn cell and feedback capacitor
+---------------------------------
+
+The pseudo-resistor cell and the feedback capacitor are now drawn, each with its own configuration
+(``signoff/prcell.toml``, ``signoff/cf.toml``) beside the attenuator array's, and signoff/pyro.toml
+gives both their layout, so every bench of the channel, the model and capture command benches
+included, simulates the extracted array, eight extracted cells and the extracted capacitor. No row runs
+on the cell's or the capacitor's schematic any more. The cell's schematic and the bias block's are
+written finger by finger, because a cell of separate fingers fed from a bias block of many-finger
+devices read 2.11 MOhm at sf_cold (doc/failures.md), so ``split_fingers`` has left signoff/pending.
+The figures below come from the clean-clone CI run of commit c06071f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - row
+     - worst figure
+     - limit
+     - margin
+   * - cell_resistance (prcell)
+     - 22.9 MOhm at ss_cold
+     - 15.6 to 40.6 MOhm
+     - 47 %
+   * - capacitance (cf)
+     - 6.74 pF at ss_cold
+     - 5.1 to 6.9 pF
+     - 2.3 %, the kit's MIM corner (11 %) inside the row's 15 %
+   * - transimpedance_mismatch
+     - 3.39 MOhm at sf_cold
+     - 2.5 to 6.5 MOhm
+     - 36 %, above the plan's 3.2 MOhm (it was 2.98 MOhm)
+   * - thd_mismatch
+     - 3.28 % at sf_cold
+     - 5 %
+     - 34 %
+   * - loop_saturation
+     - 160 mV at fs_hot
+     - 118 mV
+     - 36 %, with diode1 and the follower as series pairs (doc/failures.md)
+   * - supply_step
+     - 3.16 mV at ss_hot
+     - 2 mV
+     - fails at every corner; open in signoff/pending (1.27 mV at tt on the cell's schematic)
+   * - supply_rejection_1khz
+     - 33.7 dB at fs_hot
+     - 30 dB
+     - 12 % (37.2 dB before the cells were extracted)
+   * - supply_current_low (stretch)
+     - 0.571 uA at tt
+     - 0.6 uA
+     - 4.9 %
+
+The cell keeps its chain nodes light (8.0 fF on a and 10.8 fF on b), while its seven separate wells
+load s, y and m with 37 fF to 122 fF each (doc/prcell_layout.md). The capacitor adds 27 fF to sum,
+inside the 0.3 pF budget (doc/feedback_capacitor_layout.md). The kit's sky130A.lydrc deck, which signoff
+does not run, was run once on the cell outside CI: its capm.10 rule moved the hold capacitor off the
+devices, and six licon.12 items remain that we read as the deck's coarse test. The planted Cf fault
+now patches the capacitor's schematic and layout script alike and is still caught by model_band_edge.
+
+The same CI run took 11384 CPU-s and 2071 s on 8 cores, over the budget of 10,000 CPU-s and 30 minutes,
+with another sign-off run of the channel on the same cores throughout. The sparse solver in every deck
+but the noise decks, a 200 us step in the thd bench and the model rig's sweep in a deck of its own were
+meant to pay for the extraction. Without a run on an idle machine the budget stays open in
+signoff/pending.

@@ -61,7 +61,7 @@ The attenuator array, the pseudo-resistor cell and the feedback capacitor are dr
 | model: input noise, 2 Hz to 50 Hz (pA rms) | at most 60 | 28.7 | 29.5 | 28.2 | 28.4 | 28.2 | 29.2 |
 | tester procedure's 10 Hz gain against .ac (%) | at most 2 at tt | 0.494 |  |  |  |  |  |
 
-Generated from `build/signoff/pyro/spec/values.csv` with `signoff/pyro.toml` at commit 7322583. The figures are simulated on the transistor netlists (schematic blocks, extracted attenuator array, pseudo-resistor cells and feedback capacitor).
+Generated from `build/signoff/pyro/spec/values.csv` with `signoff/pyro.toml` at commit c06071f. The figures are simulated on the transistor netlists (schematic blocks, extracted attenuator array, pseudo-resistor cells and feedback capacitor).
 
 <!-- end of results -->
 
@@ -69,9 +69,9 @@ Two figures are not rows. The supply current at the other five corners is 0.553 
 
 The offset row runs 30 fixed-seed mismatch samples at the three locked corners, and the gain and THD rows run 30 at every corner. The thd bench also prints the least and greatest output over the full-scale sine (`out_min_v`, `out_max_v`), so the swing's room to both rails is shown at every corner. doc/crossings.md gives the shortest benches at every crossing of the ranges with the extracted array, and doc/mismatch.md the mismatch records. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
-Four rows keep less than a quarter of their limit as margin in the run above. The lowest transimpedance in mismatch, 2.98 MOhm at sf_cold, is 19 % above the 2.5 MOhm limit. It moved when the drawn array replaced the schematic's 100-finger input device, whose ratio the kit's corner models put at 46 to 55 rather than 50 (doc/failures.md). The bias block and the cells still simulate devices of many fingers, and with every finger split the transimpedance spanned 3.57 to 4.27 MOhm over the six corners, a change listed in `signoff/pending`. The least VSD in the cells' translinear loops (147 mV at fs_hot against 118 mV) and the supply rejection at 1 kHz (37.2 dB at fs_hot against 30 dB) keep 24 % to 25 %. The stretch supply row keeps 4.8 % (0.571 uA against 0.6 uA), because the buffer's repair added 59 nA.
+One row fails and three keep less than a quarter of their limit as margin in the run above. The output shift from a 100 mV supply step, 2.93 mV to 3.16 mV against 2 mV, has failed at every corner since the pseudo-resistor cells are simulated extracted, and stands in `signoff/pending` with what was traced of its cause (doc/failures.md). On the cells' schematic it read 1.27 mV at tt. The supply rejection at 1 kHz keeps 12 % (33.7 dB at fs_hot against 30 dB), where it read 37.2 dB before the cells were extracted. The stretch supply row keeps 4.9 % (0.571 uA against 0.6 uA), because the buffer's repair added 59 nA. The feedback capacitor's own row reads 6.74 pF at ss_cold against its 6.9 pF limit, because the kit's MIM corners are 11 % either way inside the row's 15 %. The lowest transimpedance in mismatch is now 3.39 MOhm at sf_cold, 36 % above the 2.5 MOhm limit, since the cells and the bias block are written finger by finger, and the least VSD in the cells' translinear loops is 160 mV at fs_hot against 118 mV.
 
-The array alone has its own configuration, `signoff/atten.toml`, which checks DRC, LVS and extraction and holds the cancellation row (the main output minus the replica output at zero sensor current, referred to the input, at most 15 nA) in 30 samples at tt, ss_cold and ff_hot. Its worst in the same run of `make test` is 4.92 nA at ss_cold. doc/attenuator_layout.md has the unit map, the extracted capacitance and the cancellation records, and the picture below.
+Each drawn block has its own configuration of kind analog, which checks DRC, LVS and extraction and holds one row on that block alone at tt, ss_cold and ff_hot. `signoff/atten.toml` holds the cancellation row (the main output minus the replica output at zero sensor current, referred to the input, at most 15 nA) in 30 samples, whose worst in the same run is 4.92 nA at ss_cold. `signoff/prcell.toml` holds the cell's small-signal resistance at zero bias, 15.6 to 40.6 MOhm, which reads 22.9 to 26.9 MOhm, and `signoff/cf.toml` the feedback capacitance at 10 Hz, 5.1 to 6.9 pF, which reads 5.31 to 6.74 pF. doc/attenuator_layout.md, doc/prcell_layout.md and doc/feedback_capacitor_layout.md describe the three layouts, and the array is pictured below.
 
 ![Attenuator array](doc/img/atten_layout.png)
 
@@ -96,7 +96,7 @@ These commands serve the project:
 - `make ci-cost` writes `doc/ci_cost.md`, the processor time of every bench run of the last `make test` and of the whole CI run that `.ci/run` recorded in `build/ci_time.txt`.
 - `make crossings`, outside CI, runs the shortest benches once at every crossing of process, supply and temperature from `signoff/crossings.toml`, and writes `doc/crossings.md`. It took 20 minutes on 8 cores with the rejection, entry and sampling benches.
 
-The Makefile keeps the project's Python packages (pinned in `requirements.txt`) in a virtual environment under `build/venv`, because a distribution's own Python may refuse pip, and the benches' post commands run that environment's Python. `.ci/run` installs make, patch and python3-venv where they are missing, adds numpy to the Python under /opt/eda where signoff's own checks lack it, and calls `make sim` and `make test`. It prints the run's processor time and wall time and records both in `build/ci_time.txt`. The clean-clone CI run of commit 6955731 took 6000 CPU-s and 870 s on 8 cores (doc/ci_cost.md), so a 2-core machine of the same speed needs about 50 minutes.
+The Makefile keeps the project's Python packages (pinned in `requirements.txt`) in a virtual environment under `build/venv`, because a distribution's own Python may refuse pip, and the benches' post commands run that environment's Python. `.ci/run` installs make, patch and python3-venv where they are missing, adds numpy to the Python under /opt/eda where signoff's own checks lack it, and calls `make sim` and `make test`. It prints the run's processor time and wall time and records both in `build/ci_time.txt`. The clean-clone CI run of commit c06071f took 11384 CPU-s and 2071 s on 8 cores (doc/ci_cost.md), over the project's budget of 10,000 CPU-s and 30 minutes. Another sign-off run of the channel shared the cores for the whole of it, and the run before it, under the same load, took 10302 CPU-s and 1904 s, so the budget is neither shown met nor shown missed on a quiet machine. It stands in `signoff/pending`.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 and the sky130A PDK under `PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 

@@ -6,31 +6,31 @@ Every bench prints the processor time of its own simulation as cpu_s (the decks 
 
 | configuration | bench | runs | corners | samples a corner | CPU-s a run | CPU-s in all |
 |---|---|---|---|---|---|---|
-| atten | atten | 90 | 3 | 30 | 1.6 | 141 |
-| prcell | prcell | 3 | 3 |  | 1.1 | 3 |
+| atten | atten | 90 | 3 | 30 | 1.2 | 105 |
+| prcell | prcell | 3 | 3 |  | 0.9 | 3 |
 | cf | cf | 3 | 3 |  | 0.2 | 1 |
-| pyro | ac | 6 | 6 |  | 12.1 | 73 |
-| pyro | capture | 1 | 1 |  | 78.7 | 79 |
-| pyro | cellstep | 6 | 6 |  | 49.6 | 298 |
-| pyro | entry | 6 | 6 |  | 15.8 | 95 |
-| pyro | isolation | 6 | 6 |  | 100.5 | 603 |
-| pyro | model | 6 | 6 |  | 81.9 | 492 |
-| pyro | noise | 6 | 6 |  | 15.9 | 95 |
-| pyro | offset | 90 | 3 | 30 | 9.8 | 878 |
-| pyro | overload | 6 | 6 |  | 43.5 | 261 |
-| pyro | pulse | 6 | 6 |  | 43.8 | 263 |
-| pyro | reference | 6 | 6 |  | 27.1 | 163 |
-| pyro | rejection | 6 | 6 |  | 54.4 | 326 |
-| pyro | sampling | 6 | 6 |  | 223.2 | 1339 |
-| pyro | stability | 6 | 6 |  | 41.7 | 250 |
-| pyro | startup | 6 | 6 |  | 96.6 | 580 |
-| pyro | supply | 1 | 1 |  | 9.8 | 10 |
-| pyro | testmode | 6 | 6 |  | 22.0 | 132 |
-| pyro | thd | 186 | 6 | 30 | 19.1 | 3552 |
-| pyro | model (fault cf_plate_length) | 6 | 6 |  | 53.8 | 323 |
-| pyro | testmode (fault testmux_swapped_gate) | 6 | 6 |  | 17.9 | 108 |
+| pyro | ac | 6 | 6 |  | 9.6 | 58 |
+| pyro | capture | 1 | 1 |  | 90.1 | 90 |
+| pyro | cellstep | 6 | 6 |  | 40.0 | 240 |
+| pyro | entry | 6 | 6 |  | 19.5 | 117 |
+| pyro | isolation | 6 | 6 |  | 93.7 | 562 |
+| pyro | model | 6 | 6 |  | 75.7 | 454 |
+| pyro | noise | 6 | 6 |  | 13.1 | 79 |
+| pyro | offset | 90 | 3 | 30 | 9.2 | 827 |
+| pyro | overload | 6 | 6 |  | 45.3 | 272 |
+| pyro | pulse | 6 | 6 |  | 41.5 | 249 |
+| pyro | reference | 6 | 6 |  | 33.7 | 202 |
+| pyro | rejection | 6 | 6 |  | 53.6 | 322 |
+| pyro | sampling | 6 | 6 |  | 318.3 | 1910 |
+| pyro | stability | 6 | 6 |  | 44.4 | 266 |
+| pyro | startup | 6 | 6 |  | 108.7 | 652 |
+| pyro | supply | 1 | 1 |  | 9.6 | 10 |
+| pyro | testmode | 6 | 6 |  | 20.5 | 123 |
+| pyro | thd | 186 | 6 | 30 | 21.5 | 3999 |
+| pyro | model (fault cf_plate_length) | 6 | 6 |  | 75.7 | 454 |
+| pyro | testmode (fault testmux_swapped_gate) | 6 | 6 |  | 23.0 | 138 |
 
-The bench runs take 10063 CPU-s in all.
-The whole CI run (`make sim` and `make test` under .ci/run) took 10302 CPU-s and 1904 s of wall time on 8 cores.
+The bench runs take 11131 CPU-s in all.
+The whole CI run (`make sim` and `make test` under .ci/run) took 11384 CPU-s and 2071 s of wall time on 8 cores.
 
 Made by `make ci-cost` from `build/signoff/atten` and `build/signoff/prcell` and `build/signoff/cf` and `build/signoff/pyro`.

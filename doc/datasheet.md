@@ -41,7 +41,7 @@ The output sits at vcm plus the buffer's VSG, so its quiescent level moves with 
 | greatest, 50 nA sine | 1.149 | 1.351 | 0.885 | 0.794 | 1.071 | 1.424 |
 | room below vdd at the greatest | 0.651 | 0.269 | 1.095 | 1.186 | 0.549 | 0.196 |
 
-Generated from the pulse and thd benches of `build/signoff/pyro` with `signoff/pyro.toml` at commit 7322583. The quiescent level is the pulse bench's output before its pulses.
+Generated from the pulse and thd benches of `build/signoff/pyro` with `signoff/pyro.toml` at commit c06071f. The quiescent level is the pulse bench's output before its pulses.
 
 <!-- end of levels -->
 
@@ -93,7 +93,7 @@ The corners are tt, ss_cold (ss, 1.62 V, 0 C, passives high), ff_hot (ff, 1.98 V
 | model: input noise, 2 Hz to 50 Hz (pA rms) | at most 60 | 28.7 | 29.5 | 28.2 | 28.4 | 28.2 | 29.2 |
 | tester procedure's 10 Hz gain against .ac (%) | at most 2 at tt | 0.494 |  |  |  |  |  |
 
-Generated from `build/signoff/pyro/spec/values.csv` with `signoff/pyro.toml` at commit 7322583. The figures are simulated on the transistor netlists (schematic blocks, extracted attenuator array, pseudo-resistor cells and feedback capacitor).
+Generated from `build/signoff/pyro/spec/values.csv` with `signoff/pyro.toml` at commit c06071f. The figures are simulated on the transistor netlists (schematic blocks, extracted attenuator array, pseudo-resistor cells and feedback capacitor).
 
 <!-- end of results -->
 

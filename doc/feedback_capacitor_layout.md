@@ -39,7 +39,7 @@ The cf bench holds both plates at 0.45 vdd, near where sum and ota_out rest, dri
 
 ## Planted fault
 
-tests/faults/cf_plate_length.patch gives the fourth plate a length of 272 um in the schematic and the layout script alike, so LVS still matches and the extracted Cf is 19.4 pF. The channel's model bench then finds its upper 3 dB edge at 41.2 to 47.1 Hz over the six corners, under the 50 Hz of model_band_edge.
+tests/faults/cf_plate_length.patch gives the fourth plate a length of 272 um in the schematic and the layout script alike, so LVS still matches and the extracted Cf is 19.3 pF at tt. In the faults check of the clean-clone CI run of commit c06071f the channel's model bench then finds its upper 3 dB edge at 42.4 to 46.4 Hz over the six corners, under the 50 Hz of model_band_edge.
 
 ![Feedback capacitor](img/cf_layout.png)
 

@@ -30,7 +30,7 @@ vdd, vss, pbias and nbias run as straight met2 lines over the whole height, and 
 
 ## Wiring
 
-From the extraction of the clean-clone CI run of commit b9ec6f0 (`build/venv/bin/python tools/net_capacitance.py build/signoff/prcell/netlists/pyro_prcell.spice a b s g y m n k x w`):
+From the extraction of the clean-clone CI run of commit c06071f (`build/venv/bin/python tools/net_capacitance.py build/signoff/prcell/netlists/pyro_prcell.spice a b s g y m n k x w`):
 
 | net | a | b | s | g | y | m | n | k | x | w |
 |---|---|---|---|---|---|---|---|---|---|---|
