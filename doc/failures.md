@@ -288,5 +288,5 @@ When the cascode moved into the row of the 10 um drop diodes, the extracted capa
 With the drawn cell extracted, the supply_step row read 2.93 mV to 3.16 mV at the six corners, against its 2 mV limit and 1.27 mV at tt on the cell's schematic. The other rows held. This stays open in signoff/pending.
 
 - Cause, as far as it was traced: the rejection bench run on copies of the extracted netlist with some capacitors taken out read 2.13 mV without the couplings from pbias to the cell's nets (4.1 fF to nbias and 4.9 fF to the first node of the source stack in each cell), 2.09 mV without every coupling, and about 2.9 mV without the vdd couplings or without any single net's capacitance to vss. pbias moves with a supply step, so its wiring carries the step into the bias lines and the stacks of all eight cells at once, and the wells' capacitance on the loop nodes carries the rest.
-- Tried: a 1 pF MIM from pbias to vdd in the bias block, so that pbias follows the step at once, gave 2.67 mV at tt. It was not kept.
-- Not yet done: a cell with nbias shielded from pbias by a supply line and the source stack's straps kept off the pbias bus, rerun on the rejection bench.
+- Tried: a 1 pF MIM from pbias to vdd in the bias block, so that pbias follows the step at once, gave 2.67 mV at tt. The cell with vdd's trunk moved between pbias and nbias passed `signoff run signoff/prcell.toml` and gave 2.85 mV at tt and 3.02 mV at ss_hot (`signoff sim signoff/pyro.toml rejection --corner tt,ss_hot --samples 0` on a copy of the project). Neither was kept.
+- Not yet done: the source stack's straps kept off the pbias bus, and the wells' share traced net by net with both fixes in place.
