@@ -87,15 +87,15 @@ def write(cells, path):
 
 def command_line(description, build, placement=None, placement_help=""):
     """Command line of a layout script: writes build/gds/CELL.gds, or prints the placement and the size."""
-    name = build().name
+    cell = build()
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("output", type=pathlib.Path, nargs="?", default=pathlib.Path(f"build/gds/{name}.gds"))
+    parser.add_argument("output", type=pathlib.Path, nargs="?", default=pathlib.Path(f"build/gds/{cell.name}.gds"))
     if placement:
         parser.add_argument("--map", action="store_true", help=placement_help)
     arguments = parser.parse_args()
     if placement and arguments.map:
-        (x0, y0), (x1, y1) = build().bounding_box()
+        (x0, y0), (x1, y1) = cell.bounding_box()
         print(placement())
         print(f"size = {x1 - x0:.2f} x {y1 - y0:.2f} um")
         return
-    write([build()], arguments.output)
+    write([cell], arguments.output)

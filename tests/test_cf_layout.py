@@ -1,17 +1,7 @@
-import importlib.util
-import pathlib
-import sys
-
 import pytest
 
-LAYOUT = pathlib.Path(__file__).resolve().parents[1] / "layout"
-sys.path.insert(0, str(LAYOUT))  # the scripts import the shared kit table, layout/sky130.py
-SCRIPT = LAYOUT / "pyro_cf.py"
-spec = importlib.util.spec_from_file_location("pyro_cf_layout", SCRIPT)
-layout = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(layout)
-
-import sky130  # noqa: E402
+import pyro_cf as layout
+import sky130
 
 
 def shapes(cell, name):

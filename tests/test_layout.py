@@ -1,17 +1,9 @@
 import collections
 import hashlib
-import importlib.util
-import pathlib
-import sys
 
 import pytest
 
-LAYOUT = pathlib.Path(__file__).resolve().parents[1] / "layout"
-sys.path.insert(0, str(LAYOUT))  # the scripts import the shared kit table, layout/sky130.py
-SCRIPT = LAYOUT / "pyro_atten.py"
-spec = importlib.util.spec_from_file_location("pyro_atten_layout", SCRIPT)
-layout = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(layout)
+import pyro_atten as layout
 
 ALL_ROWS = layout.ROWS + 2
 ALL_COLUMNS = layout.COLUMNS + 2

@@ -1,18 +1,10 @@
 import collections
-import importlib.util
-import pathlib
-import sys
 
 import gdstk
 import pytest
 
-LAYOUT = pathlib.Path(__file__).resolve().parents[1] / "layout"
-sys.path.insert(0, str(LAYOUT))  # the scripts import the shared kit table, layout/sky130.py
-SCRIPT = LAYOUT / "pyro_prcell.py"
-spec = importlib.util.spec_from_file_location("pyro_prcell_layout", SCRIPT)
-layout = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(layout)
-LAYER = sys.modules["sky130"].LAYER
+import pyro_prcell as layout
+from sky130 import LAYER
 
 SCHEMATIC_FINGERS = {"path_a": 3, "path_b": 3, "follower1": 1, "follower2": 1, "diode1a": 1, "diode1b": 1,
                      "cascode": 6, "diode2": 6, "lift1": 1, "lift2": 1, "lift_source": 1, "drop1": 2, "drop2": 2,
