@@ -82,6 +82,13 @@ RAILS = ["vdd", "vss", "pbias", "nbias"]
 PORTS = ["vdd", "vss", "a", "b", "pbias", "nbias"]
 RAIL_HALF = 0.2
 TRUNK_HALF = 0.15
+# pbias carries every cell's sources from the bias block. Its rail runs on met3 over a wider vdd rail, and
+# only a short met2 island at x = 3.0 drops it to its bus, so that it faces vdd rather than the substrate,
+# nbias and the loop nodes: a supply step then moves pbias with vdd at once, where the extracted met2 rail's
+# 18.5 fF a cell to other nets made it lag and push the sources' current into all eight cells.
+VDD_RAIL_HALF = 0.4
+PBIAS_RAIL_HALF = 0.15
+PBIAS_WELL_OVERHANG = 0.2  # vdd well beyond the pbias bus of the source row, so that its bus faces vdd
 
 # GEOMETRY (um)
 LEFT = 0.9                 # diffusion of the first group of every row
@@ -270,8 +277,13 @@ def draw_row(cell, row, y0, groups):
             cell.box("lvtn", x0 - LVTN_ENCLOSURE, y0 - LVTN_ENCLOSURE, x1 + LVTN_ENCLOSURE,
                      y0 + group_height + LVTN_ENCLOSURE)
         if p_type:
-            cell.wells.append((group.well, snap(x0 - NWELL_ENCLOSURE), snap(tap_y - TAP_HALF - NWELL_ENCLOSURE),
-                               snap(x1 + NWELL_ENCLOSURE), snap(y0 + group_height + NWELL_ENCLOSURE)))
+            well_top = y0 + group_height + NWELL_ENCLOSURE
+            well_left = x0 - NWELL_ENCLOSURE
+            if group.well == "vdd" and (bus := level_of("pbias", above, above_y)) is not None:
+                well_top = bus + BUS_HALF + PBIAS_WELL_OVERHANG
+                well_left = min(well_left, TRUNK_X["pbias"] - 0.2 - PBIAS_WELL_OVERHANG)
+            cell.wells.append((group.well, snap(well_left), snap(tap_y - TAP_HALF - NWELL_ENCLOSURE),
+                               snap(x1 + NWELL_ENCLOSURE), snap(well_top)))
 
         # tap strip, its li and its met1 bus
         cell.box("tap", x0, tap_y - TAP_HALF, x1, tap_y + TAP_HALF)
@@ -387,14 +399,30 @@ def draw_trunks(cell, height, hold):
 
     for net, ys in ends.items():
         x = TRUNK_X[net]
-        half = RAIL_HALF if net in RAILS else TRUNK_HALF
+        half = {"vdd": VDD_RAIL_HALF}.get(net, RAIL_HALF if net in RAILS else TRUNK_HALF)
+        if net == "pbias":
+            ys = vias[net]
         low = min(ys) if min(ys) == 0.0 else min(ys) - 0.2
         high = max(ys) if max(ys) == height else max(ys) + 0.2
         cell.box("met2", x - half, low, x + half, high)
         for y in vias[net]:
             cell.square("via1", x, y, VIA1)
-        if net in PORTS:
+        if net == "pbias":
+            draw_pbias_rail(cell, height, vias[net])
+        elif net in PORTS:
             cell.draw.label("met2", net, x, snap(height - 0.3 if net == "b" else 0.3))
+
+
+def draw_pbias_rail(cell, height, ys):
+    """pbias's met3 rail over the vdd rail, joined to its met2 island by a via2 and a met3 jog at each bus."""
+    rail = TRUNK_X["vdd"]
+    island = TRUNK_X["pbias"]
+    cell.box("met3", rail - PBIAS_RAIL_HALF, 0.0, rail + PBIAS_RAIL_HALF, height)
+    for y in ys:
+        cell.square("via2", island, y, VIA2)
+        cell.box("met3", rail - PBIAS_RAIL_HALF, y - PBIAS_RAIL_HALF, island + 0.2, y + PBIAS_RAIL_HALF)
+        cell.box("met3", island - 0.2, y - 0.2, island + 0.2, y + 0.2)  # 0.1 round the via2
+    cell.draw.label("met3", "pbias", rail, 0.3)
 
 
 def hold_place(placed):
