@@ -285,8 +285,25 @@ When the cascode moved into the row of the 10 um drop diodes, the extracted capa
 
 ## Supply step of 3 mV with the cells extracted
 
-With the drawn cell extracted, the supply_step row read 2.93 mV to 3.16 mV at the six corners, against its 2 mV limit and 1.27 mV at tt on the cell's schematic. The other rows held. This stays open in signoff/pending.
+With the drawn cell extracted, the supply_step row read 2.93 mV to 3.16 mV at the six corners, against its 2 mV limit and 1.27 mV at tt on the cell's schematic. The other rows held.
 
-- Cause, as far as it was traced: the rejection bench run on copies of the extracted netlist with some capacitors taken out read 2.13 mV without the couplings from pbias to the cell's nets (4.1 fF to nbias and 4.9 fF to the first node of the source stack in each cell), 2.09 mV without every coupling, and about 2.9 mV without the vdd couplings or without any single net's capacitance to vss. pbias moves with a supply step, so its wiring carries the step into the bias lines and the stacks of all eight cells at once, and the wells' capacitance on the loop nodes carries the rest.
-- Tried: a 1 pF MIM from pbias to vdd in the bias block, so that pbias follows the step at once, gave 2.67 mV at tt. The cell with vdd's trunk moved between pbias and nbias passed `signoff run signoff/prcell.toml` and gave 2.85 mV at tt and 3.02 mV at ss_hot (`signoff sim signoff/pyro.toml rejection --corner tt,ss_hot --samples 0` on a copy of the project). Neither was kept.
-- Not yet done: the source stack's straps kept off the pbias bus, and the wells' share traced net by net with both fixes in place.
+- First trace: the rejection bench run on copies of the extracted netlist with some capacitors taken out read 2.13 mV without the couplings from pbias to the cell's nets (4.1 fF to nbias and 4.9 fF to the first node of the source stack in each cell), 2.09 mV without every coupling, and about 2.9 mV without the vdd couplings or without any single net's capacitance to vss.
+- Attempt 1, not kept: a 1 pF MIM from pbias to vdd in the bias block gave 2.67 mV at tt.
+- Attempt 2, not kept: the cell with vdd's trunk moved between pbias and nbias passed `signoff run signoff/prcell.toml` and gave 2.85 mV at tt and 3.02 mV at ss_hot (`signoff sim signoff/pyro.toml rejection --corner tt,ss_hot --samples 0` on a copy of the project).
+- Cause: the waveforms of the bench at tt (the deck of `signoff sim signoff/pyro.toml rejection --corner tt --samples 0` with its nodes written out) show two bias lines that lag vdd through the step.
+  - pbias lagged by 3.9 mV at the end of the ramp and by 1.1 mV 11 us later. Its diode's 1.3 uS has to carry the line's capacitance to every net that does not move with vdd, and the extracted cells add 18.5 fF each to it (10.5 fF to the substrate, mostly the source gates' poly and the pbias bus, 4.1 fF to nbias and 3.9 fF to the loop nodes).
+  - The extra current of every PMOS source on pbias lifted the loop nodes of all eight cells by 7.7 mV, and the buffer's source moved out by up to 2.2 mV on its own.
+  - Taking those 18.5 fF out of a copy of the extraction gave 1.39 mV.
+  - With pbias held on vdd by an ideal 1 uF, 1.46 mV was left. Most of the rest was the cancel mirror's gate rout, whose diode's 44 nS has to carry 52 fF of array wiring to the substrate, so the mirror's output current fell while rout caught up with vdd.
+  - The line's lag integrates to the capacitance to other nets over the diode's gm, so a capacitor from the line to vdd cannot take the charge away. It can only spread the same charge over a longer time, which the OTA's loop and the buffer then follow.
+- Attempt 3, kept:
+  - five 2 pF MIM plates from pbias to vdd in the bias block;
+  - two from rout to vdd in the cancel mirror, each with its bottom plate on vdd;
+  - the cell's pbias rail on met3 over a vdd met2 rail widened to 0.8 um, with only a short met2 island down to the source row's bus, which took pbias's coupling to nbias from 4.1 fF to 0.58 fF.
+- Result of attempt 3:
+  - 1.31 mV to 1.52 mV over the six corners (`signoff sim signoff/pyro.toml rejection --corner tt,ss_hot,fs_hot,sf_cold,ss_cold,ff_hot --samples 0`), worst at ss_hot, 24 % margin;
+  - supply rejection at 1 kHz at least 36.0 dB at fs_hot;
+  - startup still within 13.4 ms to 19.0 ms at tt, sf_cold and ss_cold against 50 ms (`signoff sim signoff/pyro.toml startup --corner tt,sf_cold,ss_cold --samples 0`), with pbias and rout now starting up through their plates.
+- Limits of the fix:
+  - Ideal capacitors of 20 pF and 8 pF gave no less than 1.41 mV at fs_hot. The rest is the schematic's own 1.27 mV, which a slow drift of the cells' shift loop sets hundreds of microseconds after the step.
+  - The kit's Magic rules give poly and metal their capacitance to the substrate with no n-well named below them (`defaultareacap allm1 metal1 25.78`). The vdd well now stretched under the source row's pbias bus therefore does not show in the extraction: pbias keeps 10.6 fF to vss in each extracted cell.

@@ -20,7 +20,7 @@ Three path fingers a side cannot share one centroid in a single row, so the orde
 
 The cell has seven n-wells, one for each body node, at least 1.27 um apart where their nets differ. The hold capacitor stands to the right of rows 5 to 7 with nothing under it below met3, because the kit's design rules forbid a well, diffusion, tap, poly, li or met1 edge under capm (capm.10). That rule is in the kit's sky130A.lydrc deck, in its FEOL section, but not in the deck that signoff runs. A run of sky130A.lydrc on the cell with FEOL switched on, outside CI, printed no capm item and six licon.12 items, one on each diffusion of the drop diodes and the quad. licon.12 limits a source or drain strip without contacts to 5.7 um, and the deck flags every diffusion under a gate 5.7 um wide or more, which these are. Their strips carry contacts every 0.5 um, so we read the six as the deck's coarse test rather than missing contacts. They were not checked further.
 
-vdd, vss, pbias and nbias run as straight met2 lines over the whole height, and a (bottom edge) and b (top edge) share one column, so cells of the chain join by abutment. Every port is labelled on met2 in the top cell.
+vdd, vss, pbias and nbias run as straight lines over the whole height, and a (bottom edge) and b (top edge) share one column, so cells of the chain join by abutment. vss, nbias, a and b run on met2. pbias runs on met3 over a vdd met2 rail 0.8 um wide, and only a short met2 island at x = 3.0 um takes it down to the source row's bus. A supply step moves pbias with vdd, so the rail should face vdd rather than nbias and the loop nodes. Its coupling to nbias fell from 4.1 fF to 0.58 fF (doc/failures.md, "Supply step of 3 mV with the cells extracted"). The vdd well of the source row reaches over that bus. Every port is labelled on met2 in the top cell, except pbias, which is labelled on met3.
 
 | figure | value |
 |---|---|
