@@ -305,7 +305,7 @@ included, simulates the extracted array, eight extracted cells and the extracted
 on the cell's or the capacitor's schematic any more. The cell's schematic and the bias block's are
 written finger by finger, because a cell of separate fingers fed from a bias block of many-finger
 devices read 2.11 MOhm at sf_cold (doc/failures.md), so ``split_fingers`` has left signoff/pending.
-The figures below come from the clean-clone CI run of commit c06071f.
+The figures below come from the clean-clone CI run of commit bcb1338.
 
 .. list-table::
    :header-rows: 1
@@ -324,29 +324,37 @@ The figures below come from the clean-clone CI run of commit c06071f.
      - 5.1 to 6.9 pF
      - 2.3 %, the kit's MIM corner (11 %) inside the row's 15 %
    * - transimpedance_mismatch
-     - 3.39 MOhm at sf_cold
+     - 3.35 MOhm at sf_cold
      - 2.5 to 6.5 MOhm
-     - 36 %, above the plan's 3.2 MOhm (it was 2.98 MOhm)
+     - 34 %, above the plan's 3.2 MOhm (it was 2.98 MOhm)
    * - thd_mismatch
-     - 3.28 % at sf_cold
+     - 3.25 % at sf_cold
      - 5 %
-     - 34 %
+     - 35 %
    * - loop_saturation
      - 160 mV at fs_hot
      - 118 mV
      - 36 %, with diode1 and the follower as series pairs (doc/failures.md)
    * - supply_step
-     - 3.16 mV at ss_hot
+     - 1.52 mV at ss_hot
      - 2 mV
-     - fails at every corner; open in signoff/pending (1.27 mV at tt on the cell's schematic)
+     - 24 %, with pbias and rout decoupled to vdd (it failed at 3.16 mV)
    * - supply_rejection_1khz
-     - 33.7 dB at fs_hot
+     - 36.0 dB at fs_hot
      - 30 dB
-     - 12 % (37.2 dB before the cells were extracted)
+     - 20 % (33.7 dB before the decoupling)
    * - supply_current_low (stretch)
      - 0.571 uA at tt
      - 0.6 uA
      - 4.9 %
+
+With the cells extracted, the supply-step row failed at every corner. The pbias line and the cancel
+mirror's gate are gate voltages referred to vdd and fed by diodes of 1.3 uS and 44 nS. Their
+capacitance to nets that do not follow vdd, 18.5 fF a cell on pbias and the array's 52 fF on rout,
+made them lag a supply step, and the extra source current moved all eight cells and the cancel
+current at once. pbias now has 10 pF and rout 4 pF of MIM to vdd, each with its bottom plate on vdd,
+and the cell's pbias rail runs on met3 over vdd. Three attempts are recorded in doc/failures.md. The
+plates add about 0.007 mm2 to the macro's budget of 0.25 mm2.
 
 The cell keeps its chain nodes light (8.0 fF on a and 10.8 fF on b), while its seven separate wells
 load s, y and m with 37 fF to 122 fF each (doc/prcell_layout.md). The capacitor adds 27 fF to sum,
@@ -355,8 +363,7 @@ does not run, was run once on the cell outside CI: its capm.10 rule moved the ho
 devices, and six licon.12 items remain that we read as the deck's coarse test. The planted Cf fault
 now patches the capacitor's schematic and layout script alike and is still caught by model_band_edge.
 
-The same CI run took 11384 CPU-s and 2071 s on 8 cores, over the budget of 10,000 CPU-s and 30 minutes,
-with another sign-off run of the channel on the same cores throughout. The sparse solver in every deck
-but the noise decks, a 200 us step in the thd bench and the model rig's sweep in a deck of its own were
-meant to pay for the extraction. Without a run on an idle machine the budget stays open in
-signoff/pending.
+The same CI run, on a clean clone with an empty HOME and no other work on the machine, took 9390
+CPU-s and 1396 s on 8 cores, inside the budget of 10,000 CPU-s and 30 minutes (doc/ci_cost.md). The
+sparse solver in every deck but the noise decks, a 200 us step in the thd bench and the model rig's
+sweep in a deck of its own pay for the extraction.

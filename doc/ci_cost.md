@@ -6,31 +6,31 @@ Every bench prints the processor time of its own simulation as cpu_s (the decks 
 
 | configuration | bench | runs | corners | samples a corner | CPU-s a run | CPU-s in all |
 |---|---|---|---|---|---|---|
-| atten | atten | 90 | 3 | 30 | 1.2 | 105 |
-| prcell | prcell | 3 | 3 |  | 0.9 | 3 |
+| atten | atten | 90 | 3 | 30 | 1.1 | 98 |
+| prcell | prcell | 3 | 3 |  | 0.7 | 2 |
 | cf | cf | 3 | 3 |  | 0.2 | 1 |
-| pyro | ac | 6 | 6 |  | 9.6 | 58 |
-| pyro | capture | 1 | 1 |  | 90.1 | 90 |
-| pyro | cellstep | 6 | 6 |  | 40.0 | 240 |
-| pyro | entry | 6 | 6 |  | 19.5 | 117 |
-| pyro | isolation | 6 | 6 |  | 93.7 | 562 |
-| pyro | model | 6 | 6 |  | 75.7 | 454 |
-| pyro | noise | 6 | 6 |  | 13.1 | 79 |
-| pyro | offset | 90 | 3 | 30 | 9.2 | 827 |
-| pyro | overload | 6 | 6 |  | 45.3 | 272 |
-| pyro | pulse | 6 | 6 |  | 41.5 | 249 |
-| pyro | reference | 6 | 6 |  | 33.7 | 202 |
-| pyro | rejection | 6 | 6 |  | 53.6 | 322 |
-| pyro | sampling | 6 | 6 |  | 318.3 | 1910 |
-| pyro | stability | 6 | 6 |  | 44.4 | 266 |
-| pyro | startup | 6 | 6 |  | 108.7 | 652 |
-| pyro | supply | 1 | 1 |  | 9.6 | 10 |
-| pyro | testmode | 6 | 6 |  | 20.5 | 123 |
-| pyro | thd | 186 | 6 | 30 | 21.5 | 3999 |
-| pyro | model (fault cf_plate_length) | 6 | 6 |  | 75.7 | 454 |
-| pyro | testmode (fault testmux_swapped_gate) | 6 | 6 |  | 23.0 | 138 |
+| pyro | ac | 6 | 6 |  | 7.5 | 45 |
+| pyro | capture | 1 | 1 |  | 84.0 | 84 |
+| pyro | cellstep | 6 | 6 |  | 37.4 | 225 |
+| pyro | entry | 6 | 6 |  | 14.3 | 86 |
+| pyro | isolation | 6 | 6 |  | 87.6 | 526 |
+| pyro | model | 6 | 6 |  | 67.8 | 407 |
+| pyro | noise | 6 | 6 |  | 9.5 | 57 |
+| pyro | offset | 90 | 3 | 30 | 8.2 | 738 |
+| pyro | overload | 6 | 6 |  | 35.3 | 212 |
+| pyro | pulse | 6 | 6 |  | 37.7 | 226 |
+| pyro | reference | 6 | 6 |  | 30.1 | 181 |
+| pyro | rejection | 6 | 6 |  | 47.4 | 284 |
+| pyro | sampling | 6 | 6 |  | 220.0 | 1320 |
+| pyro | stability | 6 | 6 |  | 35.9 | 215 |
+| pyro | startup | 6 | 6 |  | 75.9 | 455 |
+| pyro | supply | 1 | 1 |  | 7.5 | 7 |
+| pyro | testmode | 6 | 6 |  | 21.0 | 126 |
+| pyro | thd | 186 | 6 | 30 | 18.3 | 3405 |
+| pyro | model (fault cf_plate_length) | 6 | 6 |  | 60.7 | 364 |
+| pyro | testmode (fault testmux_swapped_gate) | 6 | 6 |  | 17.1 | 103 |
 
-The bench runs take 11131 CPU-s in all.
-The whole CI run (`make sim` and `make test` under .ci/run) took 11384 CPU-s and 2071 s of wall time on 8 cores.
+The bench runs take 9165 CPU-s in all.
+The whole CI run (`make sim` and `make test` under .ci/run) took 9390 CPU-s and 1396 s of wall time on 8 cores.
 
 Made by `make ci-cost` from `build/signoff/atten` and `build/signoff/prcell` and `build/signoff/cf` and `build/signoff/pyro`.

@@ -30,13 +30,13 @@ vdd, vss, pbias and nbias run as straight lines over the whole height, and a (bo
 
 ## Wiring
 
-From the extraction of the clean-clone CI run of commit c06071f (`build/venv/bin/python tools/net_capacitance.py build/signoff/prcell/netlists/pyro_prcell.spice a b s g y m n k x w`):
+From the extraction of the clean-clone CI run of commit bcb1338 (`build/venv/bin/python tools/net_capacitance.py build/signoff/prcell/netlists/pyro_prcell.spice a b s g y m n k x w pbias nbias`):
 
-| net | a | b | s | g | y | m | n | k | x | w |
-|---|---|---|---|---|---|---|---|---|---|---|
-| fF | 8.0 | 10.8 | 73.9 | 64.8 | 157.7 | 73.5 | 118.3 | 41.6 | 65.5 | 39.2 |
+| net | a | b | s | g | y | m | n | k | x | w | pbias | nbias |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fF | 8.0 | 10.8 | 74.7 | 64.9 | 157.9 | 74.4 | 118.4 | 41.6 | 65.7 | 39.8 | 39.6 | 38.5 |
 
-The chain nodes a and b carry the least. Most of the capacitance on s, y and m is their own well's junction to the substrate, which a separate well for each body node brings with it. pyro_prcell.wiring_fF is 673 fF in all.
+The chain nodes a and b carry the least. Most of the capacitance on s, y and m is their own well's junction to the substrate, which a separate well for each body node brings with it. pyro_prcell.wiring_fF is 683 fF in all.
 
 ## Resistance
 
