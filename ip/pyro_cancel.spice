@@ -11,7 +11,4 @@ Xoutput sum rout vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.5
 * Two 2 pF plates from rout to vdd, bottom plate on vdd, hold the mirror's VSG through the step.
 Xhold1 rout vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5    $ 2 pF
 Xhold2 rout vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-
-* WIRE LOADS
-Cw_rout rout vdd 5f    $ estimate
 .ends
