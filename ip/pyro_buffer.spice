@@ -13,7 +13,4 @@ Xsource1 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.
 Xsource2 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ unit
 Xsource3 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ unit
 Xsource4 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ unit
-
-* WIRE LOADS
-Cw_out out vss 20f    $ estimate
 .ends

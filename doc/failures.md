@@ -307,3 +307,17 @@ With the drawn cell extracted, the supply_step row read 2.93 mV to 3.16 mV at th
 - Limits of the fix:
   - Ideal capacitors of 20 pF and 8 pF gave no less than 1.41 mV at fs_hot. The rest is the schematic's own 1.27 mV, which a slow drift of the cells' shift loop sets hundreds of microseconds after the step.
   - The kit's Magic rules give poly and metal their capacitance to the substrate with no n-well named below them (`defaultareacap allm1 metal1 25.78`). The vdd well now stretched under the source row's pbias bus therefore does not show in the extraction: pbias keeps 10.6 fF to vss in each extracted cell.
+
+## Buffer follower too far from a tap
+
+The first drawing of pyro_buffer failed Magic's LU.3 in five places, each on the upper part of a follower diffusion.
+
+- Cause: the four 40/2 followers stand 40 um tall over a single tap strip, so their upper halves lay more than 15 um from an n-tap.
+- Fix: an n-tap column on out stands at each side of the follower group, 0.27 um from its diffusion, so every point of the diffusion lies within 5 um of a tap.
+
+## Implant sliver beside the buffer's tap columns
+
+With the tap columns added, KLayout flagged nsdm.1 (0.38 um of nsdm spacing) twice, at the foot of each column.
+
+- Cause: the columns stood 0.27 um from the tap strip below the followers, so their implants left a 0.02 um gap.
+- Fix: the columns and the strip are joined into one tap band, so their implants merge.
