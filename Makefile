@@ -2,8 +2,8 @@ SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/pyro.toml
-DRAWN := pyro_atten pyro_prcell pyro_cf pyro_cancel pyro_buffer
-DRAWN_CONFIGS := atten prcell cf cancel buffer
+DRAWN := pyro_atten pyro_prcell pyro_cf pyro_cancel pyro_buffer pyro_testmux
+DRAWN_CONFIGS := atten prcell cf cancel buffer testmux
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 PULSE_RUN := build/signoff/pyro.sim.pulse/spec/pulse/tt
 RUN ?= build/signoff/pyro
@@ -41,6 +41,7 @@ layout-view: layout
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_cf.gds doc/img/cf_layout.png --width 600 --height 600
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_cancel.gds doc/img/cancel_layout.png --width 600 --height 380
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_buffer.gds doc/img/buffer_layout.png --width 300 --height 650
+	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_testmux.gds doc/img/testmux_layout.png --width 600 --height 420
 
 # Sign-off of each drawn block alone, then of the channel with those blocks extracted. Every verdict is
 # printed, the pending list comes before the channel's verdict, and that verdict stays the last line.

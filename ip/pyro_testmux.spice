@@ -31,9 +31,4 @@ Xtin_park tin normal vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=
 * It conducts only when ain falls toward vss in a negative overload, and carries the excess over I_B
 * within about 25 mV of vss.
 Xclamp vdd nbias ain vss sky130_fd_pr__nfet_01v8 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58    $ 4 squares at nbias, 40 nA at ain = 0 V
-
-* WIRE LOADS
-Cw_ain ain vss 20f        $ estimate
-Cw_normal normal vss 2f   $ estimate
-Cw_testing testing vss 2f $ estimate
 .ends

@@ -7,8 +7,9 @@ from sky130 import CONTACT, IMPLANT_ENCLOSURE, LI_CONTACT, NPC_CONTACT, NWELL_EN
 Gate = collections.namedtuple("Gate", "net w l")
 Island = collections.namedtuple("Island", "nets gates")
 # well: None for an NMOS group in the substrate (body vss), else the n-well's net. below and above list the
-# met1 bus levels nearest first, each level a tuple of nets on spans of their own.
-Group = collections.namedtuple("Group", "name islands well lvt below above", defaults=[None, False, (), ()])
+# met1 bus levels nearest first, each level a tuple of nets on spans of their own. Tap buses of one net join
+# along a row unless their groups carry different tags.
+Group = collections.namedtuple("Group", "name islands well lvt below above tag", defaults=[None, False, (), (), ""])
 
 # GEOMETRY (um)
 SD = 0.29                  # contacted diffusion between and beside gates
@@ -93,7 +94,7 @@ class Cell:
 
     def __init__(self, name):
         self.draw = Drawing(name)
-        self.buses = collections.defaultdict(list)  # (y, net) -> x of every connection
+        self.buses = collections.defaultdict(list)  # (y, net, tag) -> x of every connection
 
     def box(self, layer, x0, y0, x1, y1):
         self.draw.box(layer, snap(x0), snap(y0), snap(x1), snap(y1))
@@ -110,7 +111,7 @@ class Cell:
         self.square("npc", x, y, NPC_CONTACT)
         self.square("li", x, y, LI_CONTACT)
 
-    def tap_column(self, x, y0, y1, net, bus_y, implant="psdm"):
+    def tap_column(self, x, y0, y1, net, bus_y, implant="psdm", tag=""):
         """A vertical tap strip with its li, taken to the met1 bus of its net at bus_y."""
         self.box("tap", x - TAP_HALF, y0, x + TAP_HALF, y1)
         self.box(implant, x - TAP_HALF - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE, x + TAP_HALF + IMPLANT_ENCLOSURE,
@@ -121,7 +122,7 @@ class Cell:
             self.square("licon", x, position + LI_HALF, CONTACT)
             position += LICON_PITCH
         self.mcon(x, bus_y)
-        self.buses[(bus_y, net)].append(x)
+        self.buses[(bus_y, net, tag)].append(x)
 
     def group(self, group, x, y0):
         """One group of islands over its tap strip, with its diffusion and gate contacts taken to their buses."""
@@ -164,7 +165,7 @@ class Cell:
             self.square("licon", position + LI_HALF, tap_y, CONTACT)
             if count % 2 == 0:
                 self.mcon(position + LI_HALF, tap_y)
-                self.buses[(tap_y, body(group))].append(position + LI_HALF)
+                self.buses[(tap_y, body(group), group.tag)].append(position + LI_HALF)
             position += LICON_PITCH
             count += 1
 
@@ -180,13 +181,13 @@ class Cell:
             elif (bus := level_of(net, below, below_y)) is not None:
                 self.box("li", centre - LI_HALF, bus - 0.1, centre + LI_HALF, top)
                 self.mcon(centre, bus)
-                self.buses[(bus, net)].append(centre)
+                self.buses[(bus, net, "")].append(centre)
             elif (bus := level_of(net, above, above_y)) is not None:
                 if min(lengths) < SHORT_GATE:
                     raise ValueError(f"{net} in {group.name} cannot pass the contacts of its short gates")
                 self.box("li", centre - LI_HALF, y0, centre + LI_HALF, bus + 0.1)
                 self.mcon(centre, bus)
-                self.buses[(bus, net)].append(centre)
+                self.buses[(bus, net, "")].append(centre)
             else:
                 raise ValueError(f"no bus for {net} in {group.name}")
 
@@ -203,30 +204,34 @@ class Cell:
                 self.li_contact(middle, contact_y)
                 self.box("li", middle - LI_HALF, contact_y, middle + LI_HALF, bus + 0.1)
                 self.mcon(middle, bus)
-            self.buses[(bus, gate.net)].append(middle)
+            self.buses[(bus, gate.net, "")].append(middle)
 
     def wire(self, trunks):
         """met1 buses and the met2 trunks that join them.
 
-        trunks: (net, x, y0, y1) each; a trunk takes every bus of its net whose level lies within y0 to y1.
+        trunks: (net, x, y0, y1) or (net, x, y0, y1, tags) each. A trunk takes every bus of its net whose level
+        lies within y0 to y1, or only those with one of the tags.
         """
+        def reach(key):
+            y, net, tag = key
+            return [trunk[1] for trunk in trunks
+                    if trunk[0] == net and trunk[2] <= y <= trunk[3] and (len(trunk) < 5 or tag in trunk[4])]
+
         vias = collections.defaultdict(list)
-        for (y, net), xs in self.buses.items():
-            for trunk_net, x, low, high in trunks:
-                if trunk_net == net and low <= y <= high:
-                    xs = xs + [x]
-                    vias[(trunk_net, x)].append(y)
-            self.box("met1", min(xs) - 0.2, y - BUS_HALF, max(xs) + 0.2, y + BUS_HALF)
         spans = collections.defaultdict(list)
-        for (y, net), xs in self.buses.items():
-            reach = [x for trunk_net, x, low, high in trunks if trunk_net == net and low <= y <= high]
-            spans[y].append((min(xs + reach) - 0.2, max(xs + reach) + 0.2, net))
+        for key, xs in self.buses.items():
+            y, net, _ = key
+            xs = xs + reach(key)
+            for x in reach(key):
+                vias[(net, x)].append(y)
+            self.box("met1", min(xs) - 0.2, y - BUS_HALF, max(xs) + 0.2, y + BUS_HALF)
+            spans[y].append((min(xs) - 0.2, max(xs) + 0.2, net))
         for y, level in spans.items():
             level.sort()
             for (_, right, net), (left, _, other) in zip(level, level[1:]):
                 if left - right < BUS_SPACE - 1e-6:
                     raise ValueError(f"the {net} and {other} buses meet at y = {y:.3f}")
-        for net, x, low, high in trunks:
+        for net, x, low, high, *_ in trunks:
             self.box("met2", x - TRUNK_HALF, low, x + TRUNK_HALF, high)
             for y in vias[(net, x)]:
                 self.square("via1", x, y, VIA1)

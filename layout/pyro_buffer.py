@@ -59,9 +59,9 @@ def build(name="pyro_buffer"):
     draw_columns(cell)
     _, _, _, top = extent(SOURCES, *placed[-1][1:])
     height = snap(top + 0.3)
-    bus = {net: max(y for y, other in cell.buses if other == net) for net in ("vss", "in", "out")}
-    pbias_y = min(y for y, net in cell.buses if net == "pbias")
-    vdd_y = min(y for y, net in cell.buses if net == "vdd")
+    bus = {net: max(y for y, other, _ in cell.buses if other == net) for net in ("vss", "in", "out")}
+    pbias_y = min(y for y, net, _ in cell.buses if net == "pbias")
+    vdd_y = min(y for y, net, _ in cell.buses if net == "vdd")
     cell.wire([("vss", VSS_X, 0.0, bus["vss"] + 0.2), ("in", IN_X, 0.0, bus["in"] + 0.2), ("out", OUT_X, 0.0, bus["out"] + 0.2),
                ("pbias", PBIAS_X, pbias_y - 0.2, height), ("vdd", VDD_X, vdd_y - 0.2, height)])
     for net, x in (("vss", VSS_X), ("in", IN_X), ("out", OUT_X)):

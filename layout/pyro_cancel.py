@@ -79,7 +79,7 @@ def build(name="pyro_cancel"):
     plate_y = snap(row_top + 0.5 + 2 * ISLAND_HALF + ISLAND_TO_CAP)
     vdd_y, island_y = draw_plates(cell, plate_y)
     height = snap(plate_y + PLATE + PLATE_ENCLOSURE + 0.3)
-    sum_y = max(y for y, net in cell.buses if net == "sum")
+    sum_y = max(y for y, net, _ in cell.buses if net == "sum")
     cell.wire([("vdd", VDD_X, 0.0, height), ("rout", ROUT_X, 0.0, island_y + 0.2), ("sum", SUM_X, 0.0, sum_y + 0.2)])
     for net, x in (("vdd", VDD_X), ("rout", ROUT_X), ("sum", SUM_X)):
         cell.draw.label("met2", net, x, 0.3)
