@@ -3,21 +3,24 @@
 * TAIL
 * Every current is a copy of the 2/4 pbias unit (20 nA), repeated rather than widened, because the kit's
 * narrow-width and bin shifts move a widened copy by up to a factor of two.
-Xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ one unit, 20 nA
+Xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.29 ad=0.58 ps=2.29 pd=4.58    $ one unit, 20 nA
 
 * INPUT PAIR
 * The pair sits in its own well on tail, so VSG stays low enough for tail headroom at ss_cold.
-Xinp stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=8 as=5.8 ad=5.8 ps=40.58 pd=40.58    $ 4 nA/sq, gm/ID 21, 160 um2 for 0.86 mV sigma each
-Xinn mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=8 as=5.8 ad=5.8 ps=40.58 pd=40.58    $ same as Xinp
+* Each side is two 10/8 halves, the same 20/8 in all, so that the four form a common-centroid quad.
+Xinp1 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=8 as=1.45 ad=2.9 ps=10.29 pd=20.58    $ 4 nA/sq, gm/ID 21, 160 um2 a side for 0.86 mV sigma each
+Xinp2 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=8 as=1.45 ad=2.9 ps=10.29 pd=20.58    $ second half
+Xinn1 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=8 as=1.45 ad=1.45 ps=10.29 pd=10.29    $ same as Xinp1
+Xinn2 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=8 as=1.45 ad=1.45 ps=10.29 pd=10.29    $ second half
 
 * LOAD MIRROR
-Xdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ 80 nA/sq, gm/ID 23, offset share under the pair's, mirror pole above 5 GBW
-Xload stage1 mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ same as Xdiode
+Xdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.29 ad=0.58 ps=2.29 pd=4.58    $ 80 nA/sq, gm/ID 23, offset share under the pair's, mirror pole above 5 GBW
+Xload stage1 mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.29 ad=0.58 ps=2.29 pd=4.58     $ same as Xdiode
 
 * OUTPUT STAGE
 Xsink out stage1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58    $ 20 nA/sq, gm/ID 24.5, short L keeps stage1 near 0.13 pF
-Xsource1 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ two units, 40 nA, gm2 about 4.7 gm1
-Xsource2 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ second unit
+Xsource1 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.29 ad=0.29 ps=2.29 pd=2.29    $ two units, 40 nA, gm2 about 4.7 gm1
+Xsource2 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.29 ad=0.29 ps=2.29 pd=2.29    $ second unit
 
 * MILLER COMPENSATION
 * gm2 stays under 5 gm1 within the current budget, so about 2 MOhm in series with the Miller capacitor
@@ -35,20 +38,13 @@ Xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=24 l=24    $ 1.17 pF, GBW near 26 
 * OUTPUT FLOOR CLAMP
 * The clamp gate sits at VSG(lvt) + VGS(n). Each clamp device copies Xcdiode, so the clamp starts to
 * source once out falls to about VSG(lvt), which tracks the chain's floor over the corners.
-Xfeed1 feed1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ four units in series, 6.5 nA
-Xfeed2 feed2 pbias feed1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ unit
-Xfeed3 feed3 pbias feed2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ unit
-Xfeed4 cgate pbias feed3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ unit
+Xfeed1 feed1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.29 ad=0.29 ps=2.29 pd=2.29       $ four units in series, 6.5 nA
+Xfeed2 feed2 pbias feed1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.29 ad=0.29 ps=2.29 pd=2.29     $ unit
+Xfeed3 feed3 pbias feed2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.29 ad=0.29 ps=2.29 pd=2.29     $ unit
+Xfeed4 cgate pbias feed3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.29 ad=0.58 ps=2.29 pd=4.58     $ unit
 Xcdiode cgate cgate cref vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ 26 nA/sq, gm/ID 24
 Xcref vss vss cref cref sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58     $ geometry of the chain's floor diode, 3.3 nA/sq
-Xclamp1 vdd cgate out vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58        $ three copies of Xcdiode, 30 nA about 40 mV above VSG(lvt) at 2 nA
-Xclamp2 vdd cgate out vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58        $ copy
-Xclamp3 vdd cgate out vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58        $ copy
-
-* WIRE LOADS
-Cw_tail tail vss 3f        $ wire estimate
-Cw_mirror mirror vss 3f    $ wire estimate
-Cw_stage1 stage1 vss 5f    $ wire estimate
-Cw_out out vss 5f          $ wire estimate
-Cw_cgate cgate vss 3f      $ wire estimate
+Xclamp1 vdd cgate out vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.29 ad=0.58 ps=2.29 pd=4.58        $ three copies of Xcdiode, 30 nA about 40 mV above VSG(lvt) at 2 nA
+Xclamp2 vdd cgate out vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.29 ad=0.29 ps=2.29 pd=2.29        $ copy
+Xclamp3 vdd cgate out vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.29 ps=4.58 pd=2.29        $ copy
 .ends

@@ -307,3 +307,10 @@ With the drawn cell extracted, the supply_step row read 2.93 mV to 3.16 mV at th
 - Limits of the fix:
   - Ideal capacitors of 20 pF and 8 pF gave no less than 1.41 mV at fs_hot. The rest is the schematic's own 1.27 mV, which a slow drift of the cells' shift loop sets hundreds of microseconds after the step.
   - The kit's Magic rules give poly and metal their capacitance to the substrate with no n-well named below them (`defaultareacap allm1 metal1 25.78`). The vdd well now stretched under the source row's pbias bus therefore does not show in the extraction: pbias keeps 10.6 fF to vss in each extracted cell.
+
+## OTA stage1 split in two by LVS
+
+The first drawn OTA failed LVS with 16 nets in the layout against 15 in the schematic. The top resistor strip's end was a net of its own, and the rest of stage1 was matched without it.
+
+- Cause: the stage1 trunk, which drops from its bus above the row to the resistor band, is drawn apart from the other trunks and had a via1 only at the strip's head, none at the bus.
+- Fix: the trunk gets its via1 at the stage1 bus too, and LVS matches all 15 nets.
