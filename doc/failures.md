@@ -321,3 +321,18 @@ With the tap columns added, KLayout flagged nsdm.1 (0.38 um of nsdm spacing) twi
 
 - Cause: the columns stood 0.27 um from the tap strip below the followers, so their implants left a 0.02 um gap.
 - Fix: the columns and the strip are joined into one tap band, so their implants merge.
+
+## OTA stage1 split in two by LVS
+
+The first drawn OTA failed LVS with 16 nets in the layout against 15 in the schematic. The top resistor strip's end was a net of its own, and the rest of stage1 was matched without it.
+
+- Cause: the stage1 trunk, which drops from its bus above the row to the resistor band, is drawn apart from the other trunks and had a via1 only at the strip's head, none at the bus.
+- Fix: the trunk gets its via1 at the stage1 bus too, and LVS matches all 15 nets.
+
+## OTA phase margin of 30 degrees on a bench with Cf's top held at ground
+
+The OTA's own bench first read 36.1, 41.1 and 30.1 degrees of phase margin at tt, ss_cold and ff_hot (extracted, 37.2 to 31.2 degrees on the schematic), against 45 degrees, while the channel's stability bench read 61.5 to 77.7 degrees at unity feedback.
+
+- Cause: the bench held Cf's top plate, sum, by 1 uF to vss, so the full 6 pF loaded out and the output stage's pole fell near 20 kHz, under the 26 kHz crossing. At unity feedback the OTA's inverting input is out, and sum is held only by its own capacitance and by the chain, so Cf loads out through sum's few hundred femtofarads.
+- Fix: the bench gives sum 0.15 pF (the extracted wiring of the array's output, the first cell, the OTA's input and the cancel mirror, the channel's 20 fF estimate and the junctions) and the chain's 200 MOhm back to out. It reads 71.0, 78.0 and 62.3 degrees (`signoff run signoff/ota.toml`), as the channel's own bench does.
+- A load of 6 pF straight to ground on ota_out would leave the OTA with 30 degrees at ff_hot. Schematic scans with 20 to 28 zero-resistor segments of 250 um gave 45.6 to 51.4 degrees there. No load of that kind is on ota_out in the channel.
