@@ -1,4 +1,4 @@
-"""Draws pyro_cancel, the replica's 1:1 cancel mirror with its gate held on vdd by two MIM plates, and writes its GDS."""
+"""Draws pyro_cancel, the replica's 1:1 cancel mirror with its gate held on vdd by three MIM plates, and writes its GDS."""
 
 from sky130 import MIM_SPACE, VIA2, VIA3, command_line
 from fingers import BUS_HALF, SD, Cell, Gate, Group, group_width, extent, island, snap
@@ -12,6 +12,7 @@ MIRROR = Group("mirror", [island("vdd", DUMMY, "vdd"), island("rout", PAIR, "vdd
                well="vdd", below=[("rout", "sum")], above=["rout", "vdd"])
 
 # HOLD PLATES, side by side over the row
+PLATES = 3
 PLATE = 31.5
 PLATE_ENCLOSURE = 0.2      # met3 beyond capm
 TOP_PLATE_INSET = 0.195    # met4 inside capm
@@ -38,13 +39,15 @@ def mirror_x():
 
 
 def plates(y0):
-    first = (PLATE_X, y0, PLATE_X + PLATE, y0 + PLATE)
-    second = (PLATE_X + PLATE + MIM_SPACE, y0, PLATE_X + 2 * PLATE + MIM_SPACE, y0 + PLATE)
-    return [tuple(map(snap, box)) for box in (first, second)]
+    boxes = []
+    for index in range(PLATES):
+        x0 = PLATE_X + index * (PLATE + MIM_SPACE)
+        boxes.append((x0, y0, x0 + PLATE, y0 + PLATE))
+    return [tuple(map(snap, box)) for box in boxes]
 
 
 def draw_plates(cell, y0):
-    """Two plates on one met3 bottom sheet joined to the vdd trunk, their top plates strapped in the gap to rout."""
+    """The plates on one met3 bottom sheet joined to the vdd trunk, their top plates strapped in the gaps to rout."""
     boxes = plates(y0)
     for x0, y_0, x1, y1 in boxes:
         cell.box("capm", x0, y_0, x1, y1)
@@ -68,6 +71,11 @@ def draw_plates(cell, y0):
     cell.box("met3", ROUT_X - ISLAND_HALF, island_y - ISLAND_HALF, ROUT_X + ISLAND_HALF, island_y + ISLAND_HALF)
     cell.square("via3", ROUT_X, island_y, VIA3)
     cell.square("via2", ROUT_X, island_y, VIA2)
+
+    # the further top plates, bridged in met4 over each later gap
+    for left, right_plate in zip(boxes[1:], boxes[2:]):
+        gap = snap((left[2] + right_plate[0]) / 2)
+        cell.box("met4", gap - half, y0 + TOP_PLATE_INSET, gap + half, y0 + PLATE - TOP_PLATE_INSET)
     return vdd_y, island_y
 
 

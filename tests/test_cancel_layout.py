@@ -44,9 +44,9 @@ def test_shared_source_lies_under_the_rout_trunk():
     assert sources == [pytest.approx(layout.ROUT_X, abs=0.01)]
 
 
-def test_two_hold_plates_of_the_schematic_size(cell):
+def test_three_hold_plates_of_the_schematic_size(cell):
     plates = [polygon.bounding_box() for polygon in shapes(cell, "capm")]
-    assert len(plates) == 2
+    assert len(plates) == 3
     for (x0, y0), (x1, y1) in plates:
         assert x1 - x0 == pytest.approx(31.5) and y1 - y0 == pytest.approx(31.5)
 
