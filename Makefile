@@ -2,8 +2,8 @@ SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/pyro.toml
-DRAWN := pyro_atten pyro_prcell pyro_cf
-DRAWN_CONFIGS := atten prcell cf
+DRAWN := pyro_atten pyro_prcell pyro_cf pyro_bias
+DRAWN_CONFIGS := atten prcell cf bias
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 PULSE_RUN := build/signoff/pyro.sim.pulse/spec/pulse/tt
 RUN ?= build/signoff/pyro
@@ -39,6 +39,7 @@ layout-view: layout
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_atten.gds doc/img/atten_layout.png
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_prcell.gds doc/img/prcell_layout.png --width 640 --height 590
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_cf.gds doc/img/cf_layout.png --width 600 --height 600
+	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_bias.gds doc/img/bias_layout.png --width 800 --height 360
 
 # Sign-off of each drawn block alone, then of the channel with those blocks extracted. Every verdict is
 # printed, the pending list comes before the channel's verdict, and that verdict stays the last line.

@@ -115,7 +115,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 ## Design notes
 
-- Mirrors are built from equal units, 2/4 on the pbias line and 4/4 on the nbias line, repeated in series where a mirror needs area, because the PDK's narrow-width and length shifts skew ratios set by size at nanoamps. Every unit and every finger is a device of its own, in the schematics as in the drawn blocks, because the kit's corner models give a many-finger device another current per finger (doc/failures.md). A PMOS unit of 2/4 carries about 20 nA and an NMOS unit of 4/4 about 12 nA. The input bias I_B is four PMOS units.
+- Mirrors are built from equal units, 2/4 on the pbias line and 4/4 on the nbias line, repeated in series where a mirror needs area, because the PDK's narrow-width and length shifts skew ratios set by size at nanoamps. Every unit and every finger is a device of its own, in the schematics as in the drawn blocks, because the kit's corner models give a many-finger device another current per finger (doc/failures.md). A PMOS unit of 2/4 carries about 20 nA and an NMOS unit of 4/4 about 12 nA. The input bias I_B is seven stacks of two PMOS units on each side, sized for the match between iba and ibr.
 - In each pseudo-resistor cell Ix follows Id squared over the follower's current, so the cell's source and sink are stacks of six units, and the sinks copy the reference diode itself (nbias is joined to iref in the bias block). The z10 spread in mismatch fell from 13 % sigma at tt, and the table above gives its figure now.
 - Diode2 of each cell has its drain on a node of its own, and its gate is driven from that node through two lvt followers and two lvt diodes, so the drain sits 6 to 8 UT below the source. This keeps the translinear loop saturated where the lvt PMOS is fastest (fs and ff at 70 C) while the path devices keep their low density. A 2 pF MIM capacitor from the drain node to vss is that local loop's dominant pole, and the cellstep bench shows its step response. It returns to vss rather than vdd, so a supply step does not move all eight cells at once (rejection bench).
 - pbias and the cancel mirror's gate rout are decoupled to vdd by MIM plates, 10 pF and 4 pF with their bottom plates on vdd. Both lines are gate voltages referred to vdd and fed by diodes of a few microsiemens. Without the plates, a supply step left them behind vdd long enough to move all eight cells and the cancel current (doc/failures.md, "Supply step of 3 mV with the cells extracted"). In the drawn cell pbias runs on met3 over vdd.

@@ -307,3 +307,34 @@ With the drawn cell extracted, the supply_step row read 2.93 mV to 3.16 mV at th
 - Limits of the fix:
   - Ideal capacitors of 20 pF and 8 pF gave no less than 1.41 mV at fs_hot. The rest is the schematic's own 1.27 mV, which a slow drift of the cells' shift loop sets hundreds of microseconds after the step.
   - The kit's Magic rules give poly and metal their capacitance to the substrate with no n-well named below them (`defaultareacap allm1 metal1 25.78`). The vdd well now stretched under the source row's pbias bus therefore does not show in the extraction: pbias keeps 10.6 fF to vss in each extracted cell.
+
+## Input bias currents 4.3 nA apart in mismatch
+
+The bias row's first run on the schematic, with iba and ibr each four single 2/4 units, missed bias_difference: |iba - ibr| reached 4.26 nA against 4 nA, and two of the 30 samples at tt lay outside (`signoff sim signoff/bias.toml bias --corner tt --schematic -j 1`).
+
+- Cause: each output had 32 um2 of gate at about 20 nA a unit, so the difference had a sigma of about 2 nA, and the worst of 30 samples lies near two sigma.
+- Attempt, not kept: eight stacks of two units a side gave 2.11 nA at worst but 91 nA at tt, 14 % above the channel's 80 nA.
+- Fix: seven stacks of two 2/4 units a side, 56 um2 of gate each. On the schematic they give 79.5 nA at tt and 2.43 nA at worst, and on the drawn block 78.0 to 81.7 nA over tt, ss_cold and ff_hot and 2.52 nA at worst.
+
+## Supply step of 1.78 mV with the bias block drawn
+
+With the first drawing of pyro_bias extracted, the supply_step figure at tt rose from 1.36 mV to 1.78 mV (`signoff sim signoff/pyro.toml rejection --corner tt --samples 0 -j 1`). The new iba and ibr stacks on the schematic gave 1.34 mV, so the rise came from the wiring.
+
+- Trace: the same bench on copies of the extracted block with capacitors taken out read 1.27 mV without every coupling from pbias to a net other than vdd, 1.50 mV without pbias to vss (56 fF), 1.63 mV without pbias to iref (26 fF), and 1.78 mV without every other capacitance of iref and nbias. The step moves out by about 5 uV for each fF from pbias to a net that does not follow vdd.
+- Cause: the PMOS rows' wells ended 0.18 um above their diffusion, so the pbias gate poly, its contacts and its buses lay over the substrate, and the sink rows' pbias bus ran 0.2 um beside the iref gate bus.
+- Attempt, not kept: with the PMOS wells already over their buses, the sink's pbias drains joined by a strap over the diffusion took pbias to iref down to 18 fF but added 16 fF to the sink's top inner node. It gave 1.59 mV at tt, against 1.58 mV for the bus beside the row with the sink's gates contacted below.
+- Fix: the vdd wells reach over every pbias bus, a vdd well lies under the sink rows' pbias buses, under the right trunks and under the whole plate row, and the sink units are contacted below their diffusion, so no iref bus runs beside pbias. pbias now has 21.5 fF to vss and 8.2 fF to iref, and the step reads 1.50 mV at tt and 1.46 mV to 1.64 mV over the six corners, worst at ss_hot (`signoff sim signoff/pyro.toml rejection --corner fs_hot,ss_hot,sf_cold,ss_cold,ff_hot --samples 0 -j 2`).
+
+## Via1 at the end of an over-diffusion strap
+
+The first DRC of pyro_bias failed via.4a and via.5a on twelve via1 where the sink's inner-node straps met their trunks.
+
+- Cause: those straps are 0.23 um wide, enough for an mcon but not for the 0.055 um and 0.085 um of met1 round a via1.
+- Fix: a 0.4 x 0.26 um met1 pad round each such via1.
+
+## N-well spacing where the vdd wells were joined
+
+Joining every vdd well to the well under the right trunks failed nwell.2a at four places.
+
+- Cause: each row's well was joined across to the trunk well at its own height only, which left a gap under 1.27 um between that joint and the well of the row below where the rows differ in length.
+- Fix: the gap between two neighbouring vdd wells is filled from the end of the shorter row to the trunk well.
