@@ -143,13 +143,16 @@ Xpbias_diode_b4_4 pbias pbias pbias_diode_b3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4
 * PBIAS DECOUPLING
 * pbias feeds about 110 source units, and the diode's 1.3 uS could not hold it on vdd through a supply
 * step: the line lagged vdd by 4 mV for tens of us and the extra source current moved all eight cells at
-* once. Five plates of 2 pF from pbias to vdd, bottom plate on vdd so that its substrate load lands on the
+* once. Eight plates of 2 pF from pbias to vdd, bottom plate on vdd so that its substrate load lands on the
 * rail, hold the line's gate voltage through the step.
 Xdecouple1 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5    $ 2 pF, the hold cell's plate
 Xdecouple2 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 Xdecouple3 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 Xdecouple4 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 Xdecouple5 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+Xdecouple6 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+Xdecouple7 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+Xdecouple8 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * COMMON-MODE LEVEL
 * A pfet_01v8 VSG at low density lands inside the chain's window at every corner.

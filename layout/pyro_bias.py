@@ -127,12 +127,12 @@ WELL_OVERHANG = 0.3
 NWELL_WIDTH = 0.84
 
 # PLATES
-# Five plates in one row above the PMOS rows. No edge of a layer below met3 may lie under capm (capm.10), so
-# only the vdd well that covers the whole row is under them. One met4 sheet covers all five, so the top
+# Eight plates in one row above the PMOS rows. No edge of a layer below met3 may lie under capm (capm.10), so
+# only the vdd well that covers the whole row is under them. One met4 sheet covers them all, so the top
 # plate's wiring faces its own bottom plate, and a 3.2 um strap takes it out to the pbias trunk. The met3
 # bottom plate runs on over the vdd trunk.
 PLATE = 31.5
-PLATES = 5
+PLATES = 8
 PLATE_CLEARANCE = 0.5      # capm to the PMOS rows' top bus
 PLATE_ENCLOSURE = 0.2      # met3 beyond capm
 TOP_PLATE_INSET = 0.195
@@ -469,7 +469,7 @@ def draw_trunks(cell, trunks, top, plate_ys):
 
 
 def draw_plates(cell, trunks, y0):
-    """Five plates on one met3 sheet (vdd) under one met4 sheet (pbias); returns the trunks' via heights."""
+    """The plates on one met3 sheet (vdd) under one met4 sheet (pbias); returns the trunks' via heights."""
     pitch = PLATE + MIM_SPACE
     x0 = plate_left()
     x1 = x0 + PLATES * PLATE + (PLATES - 1) * MIM_SPACE

@@ -59,7 +59,7 @@ def test_device_count_by_kind(cell):
     for (name, model), count in schematic_devices().items():
         models[model.split("__")[1].split("_")[0]] += count
     assert kinds == {"nfet": models["nfet"], "pfet": models["pfet"]} == {"nfet": 93, "pfet": 70}
-    assert models["cap"] == len(shapes(cell, "capm")) == 5
+    assert models["cap"] == len(shapes(cell, "capm")) == 8
     assert models["res"] == 1
 
 
