@@ -4,6 +4,9 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/pyro.toml
 DRAWN := pyro_atten pyro_prcell pyro_cf pyro_cancel pyro_buffer pyro_testmux pyro_ota
 DRAWN_CONFIGS := atten prcell cf cancel buffer testmux ota
+# The channel macro, assembled from the drawn blocks above, so it comes after them
+MACRO := pyro_channel
+MACRO_CONFIG := macro
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 PULSE_RUN := build/signoff/pyro.sim.pulse/spec/pulse/tt
 RUN ?= build/signoff/pyro
@@ -28,9 +31,9 @@ sim: venv layout
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# Every drawn block. Each takes seconds, so they are always redrawn.
+# Every drawn block, then the macro and its LEF. Each takes seconds, so they are always redrawn.
 layout: | $(PYTHON)
-	@for cell in $(DRAWN); do echo "$(PYTHON) layout/$$cell.py build/gds/$$cell.gds"; \
+	@for cell in $(DRAWN) $(MACRO); do echo "$(PYTHON) layout/$$cell.py build/gds/$$cell.gds"; \
 	  $(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
 
 # The committed pictures of the drawn blocks, rendered by KLayout's Python.
@@ -43,12 +46,14 @@ layout-view: layout
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_buffer.gds doc/img/buffer_layout.png --width 300 --height 650
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_testmux.gds doc/img/testmux_layout.png --width 600 --height 420
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_ota.gds doc/img/ota_layout.png --width 1000 --height 110
+	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_channel.gds doc/img/macro_layout.png --width 1100 --height 760 \
+	  --blocks --hide 93/44 94/20 95/20 125/44 66/44 67/44 66/20 65/20 65/44 67/20 68/20 68/44
 
 # Sign-off of each drawn block alone, then of the channel with those blocks extracted. Every verdict is
 # printed, the pending list comes before the channel's verdict, and that verdict stays the last line.
 test: pytest layout
 	@failed=0; \
-	for config in $(DRAWN_CONFIGS); do \
+	for config in $(DRAWN_CONFIGS) $(MACRO_CONFIG); do \
 	  $(SIGNOFF) run signoff/$$config.toml > build/signoff-$$config.log 2>&1 || failed=1; \
 	  cat build/signoff-$$config.log; \
 	done; \
@@ -80,7 +85,7 @@ mdc: venv
 
 # CI cost table from the runs of `make test` and the times that .ci/run recorded.
 ci-cost: venv
-	$(PYTHON) tools/cpu_table.py $(addprefix build/signoff/,$(DRAWN_CONFIGS)) build/signoff/pyro --ci build/ci_time.txt \
+	$(PYTHON) tools/cpu_table.py $(addprefix build/signoff/,$(DRAWN_CONFIGS) $(MACRO_CONFIG)) build/signoff/pyro --ci build/ci_time.txt \
 	  --command "make ci-cost" > build/ci_cost.md
 	mv build/ci_cost.md doc/ci_cost.md
 

@@ -28,8 +28,4 @@ Xcell8 vdd vss chain7 ota_out pbias nbias pyro_prcell
 * OUTPUT
 Xbuffer vdd vss ota_out out pbias pyro_buffer
 
-* WIRE LOADS
-Cw_sum sum vss 20f         $ estimate
-Cw_ota_out ota_out vss 20f $ estimate
-Cw_out out vss 20f         $ estimate
 .ends

@@ -336,3 +336,17 @@ The OTA's own bench first read 36.1, 41.1 and 30.1 degrees of phase margin at tt
 - Cause: the bench held Cf's top plate, sum, by 1 uF to vss, so the full 6 pF loaded out and the output stage's pole fell near 20 kHz, under the 26 kHz crossing. At unity feedback the OTA's inverting input is out, and sum is held only by its own capacitance and by the chain, so Cf loads out through sum's few hundred femtofarads.
 - Fix: the bench gives sum 0.15 pF (the extracted wiring of the array's output, the first cell, the OTA's input and the cancel mirror, the channel's 20 fF estimate and the junctions) and the chain's 200 MOhm back to out. It reads 71.0, 78.0 and 62.3 degrees (`signoff run signoff/ota.toml`), as the channel's own bench does.
 - A load of 6 pF straight to ground on ota_out would leave the OTA with 30 degrees at ff_hot. Schematic scans with 20 to 28 zero-resistor segments of 250 um gave 45.6 to 51.4 degrees there. No load of that kind is on ota_out in the channel.
+
+## Lone met3 pads in the macro's via stacks
+
+The first DRC of pyro_channel found 18 pieces of met3 under the least area in KLayout (m3.6) and 54 in Magic (met3.6), each at a via2 and via3 stack where a lower-row port or a far-side port climbs from met2 to met4.
+
+- Cause: the met3 between the two cuts was a 0.4 um square, 0.16 um2, and touches nothing else on met3.
+- Fix: that pad is 0.4 x 0.62 um, 0.248 um2, long along the riser so that neighbours 0.7 um apart keep their spacing.
+
+## Reversed chain invisible to LVS
+
+The first planted fault for the macro crossed the chain's ends in the assembly script, so that cell1's a went to ota_out and cell8's b to sum. LVS of the macro still matched, and the fault check failed.
+
+- Cause: the cell is symmetric in a and b (three path devices from each to s, with one gate g), so a chain read from the other end is the same circuit, and netgen matches it by renumbering the cells.
+- Fix: the planted fault crosses the OTA's inputs instead, which LVS tells apart through the mirror load.
