@@ -46,8 +46,10 @@ layout-view: layout
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_buffer.gds doc/img/buffer_layout.png --width 300 --height 650
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_testmux.gds doc/img/testmux_layout.png --width 600 --height 420
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_ota.gds doc/img/ota_layout.png --width 1000 --height 110
+	$(PYTHON) layout/pyro_channel.py --map > build/gds/pyro_channel.map
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_channel.gds doc/img/macro_layout.png --width 1100 --height 760 \
-	  --blocks --hide 93/44 94/20 95/20 125/44 66/44 67/44 66/20 65/20 65/44 67/20 68/20 68/44
+	  --blocks build/gds/pyro_channel.map \
+	  --hide 93/44 94/20 95/20 125/44 66/44 67/44 66/20 65/20 65/44 67/20 68/20 68/44 67/5 68/5 69/5 70/5 71/5
 
 # Sign-off of each drawn block alone, then of the channel with those blocks extracted. Every verdict is
 # printed, the pending list comes before the channel's verdict, and that verdict stays the last line.
