@@ -2,8 +2,8 @@ SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/pyro.toml
-DRAWN := pyro_atten pyro_prcell pyro_cf pyro_cancel pyro_buffer pyro_testmux pyro_ota
-DRAWN_CONFIGS := atten prcell cf cancel buffer testmux ota
+DRAWN := pyro_atten pyro_prcell pyro_cf pyro_cancel pyro_buffer pyro_testmux pyro_ota pyro_bias
+DRAWN_CONFIGS := atten prcell cf cancel buffer testmux ota bias
 # The channel macro, assembled from the drawn blocks above, so it comes after them
 MACRO := pyro_channel
 MACRO_CONFIG := macro
@@ -46,6 +46,7 @@ layout-view: layout
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_buffer.gds doc/img/buffer_layout.png --width 300 --height 650
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_testmux.gds doc/img/testmux_layout.png --width 600 --height 420
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_ota.gds doc/img/ota_layout.png --width 1000 --height 110
+	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_bias.gds doc/img/bias_layout.png --width 800 --height 360
 	$(PYTHON) layout/pyro_channel.py --map > build/gds/pyro_channel.map
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/pyro_channel.gds doc/img/macro_layout.png --width 1100 --height 760 \
 	  --blocks build/gds/pyro_channel.map \
