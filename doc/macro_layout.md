@@ -35,13 +35,13 @@ Three blocks have ports on their far side. The bias block's iba, ibr, vdd and pb
 
 The extracted capacitance on the sensitive nets, from `signoff run signoff/macro.toml` (figures of the floorplan bench), counts every capacitor on the net in the macro's flat extraction, the blocks' own wiring included:
 
-| net | macro (fF) | blocks alone (fF) | budget (fF) |
-|---|---|---|---|
-| sum | 127.9 | 97.2 | 300 |
-| ota_out | 161.1 | 146.2 | |
-| ain | 875.2 | | |
+| net | macro (fF) | blocks alone (fF) | added by the channel (fF) | budget (fF) |
+|---|---|---|---|---|
+| sum | 127.8 | 97.2 | 30.6 | 300 |
+| ota_out | 161.5 | 146.2 | 15.3 | |
+| ain | 875.2 | 804.1 | 71.1 | |
 
-The blocks-alone column adds each block's own extraction on the same net. The channel adds about 30 fF to sum, mostly the track's 2.1 fF to vdd and 1.7 fF to pbias where their risers cross it, and the rest to vss and ota_out. Most of ain is inside the attenuator.
+The blocks-alone column adds each block's own extraction on the same net (`signoff extract` of each block's configuration, read with tools/net_capacitance.py). In the whole macro sum has 2.5 fF to vdd and 1.7 fF to pbias, and its largest couplings are to vss (30.2 fF) and to ota_out (25.9 fF, beside the 6 pF of Cf). ain gains the most because its track runs from the attenuator to the multiplexer and the bias block, about 500 um. Most of ain's capacitance is inside the attenuator.
 
 ## Pins
 
@@ -63,9 +63,9 @@ Every pin is a 2 um piece of its met3 track at the right edge, labelled there in
 
 | row | limit | value |
 |---|---|---|
-| transimpedance at 10 Hz, tt | 2.5 to 6.5 MOhm | 3.89 MOhm |
+| transimpedance at 10 Hz, tt | 2.5 to 6.5 MOhm | 3.90 MOhm |
 | outline area | at most 0.25 mm2 | 0.2154 mm2 |
-| wiring on sum | at most 300 fF | 127.9 fF |
+| wiring on sum | at most 300 fF | 127.8 fF |
 
 The planted fault crosses the OTA's inputs in the assembly script's port table, and LVS fails on it. Crossing the two ends of the chain instead is not a fault that LVS can see, because the cell is the same seen from a and from b, and the reversed chain is the same circuit.
 
