@@ -368,3 +368,17 @@ Joining every vdd well to the well under the right trunks failed nwell.2a at fou
 
 - Cause: each row's well was joined across to the trunk well at its own height only, which left a gap under 1.27 um between that joint and the well of the row below where the rows differ in length.
 - Fix: the gap between two neighbouring vdd wells is filled from the end of the shorter row to the trunk well.
+
+## Lone met3 pads in the macro's via stacks
+
+The first DRC of pyro_channel found 18 pieces of met3 under the least area in KLayout (m3.6) and 54 in Magic (met3.6), each at a via2 and via3 stack where a lower-row port or a far-side port climbs from met2 to met4.
+
+- Cause: the met3 between the two cuts was a 0.4 um square, 0.16 um2, and touches nothing else on met3.
+- Fix: that pad is 0.4 x 0.62 um, 0.248 um2, long along the riser so that neighbours 0.7 um apart keep their spacing.
+
+## Reversed chain invisible to LVS
+
+The first planted fault for the macro crossed the chain's ends in the assembly script, so that cell1's a went to ota_out and cell8's b to sum. LVS of the macro still matched, and the fault check failed.
+
+- Cause: the cell is symmetric in a and b (three path devices from each to s, with one gate g), so a chain read from the other end is the same circuit, and netgen matches it by renumbering the cells.
+- Fix: the planted fault crosses the OTA's inputs instead, which LVS tells apart through the mirror load.
