@@ -27,7 +27,7 @@ Iprobe 0 out dc 0 ac 0
 * The buffer with the ADC's 10 pF, and Cf with its bottom plate on out. At unity feedback Cf's top, sum,
 * is held by nothing but its own capacitance and the chain back to out, so Cf loads out through sum's
 * 0.15 pF: the extracted wiring of the array's output (52 fF), the first cell (8 fF), the OTA's input
-* (9 fF) and the cancel mirror (1 fF), the channel's 20 fF estimate, and the devices' junctions.
+* (9 fF) and the cancel mirror (1 fF), the macro's 31 fF of wiring between the blocks, and the junctions.
 Xbuffer vdd 0 out buffered pbias pyro_buffer
 Cadc buffered 0 10p
 Xcf sum out pyro_cf

@@ -127,12 +127,15 @@ WELL_OVERHANG = 0.3
 NWELL_WIDTH = 0.84
 
 # PLATES
-# Eight plates in one row above the PMOS rows. No edge of a layer below met3 may lie under capm (capm.10), so
+# Eight plates in two rows of four above the PMOS rows, so that the block keeps the width of its rows. No edge of a layer below met3 may lie under capm (capm.10), so
 # only the vdd well that covers the whole row is under them. One met4 sheet covers them all, so the top
 # plate's wiring faces its own bottom plate, and a 3.2 um strap takes it out to the pbias trunk. The met3
 # bottom plate runs on over the vdd trunk.
 PLATE = 31.5
 PLATES = 8
+PLATE_ROWS = 2
+PLATE_COLUMNS = PLATES // PLATE_ROWS
+PLATE_SPAN = PLATE_ROWS * PLATE + (PLATE_ROWS - 1) * MIM_SPACE
 PLATE_CLEARANCE = 0.5      # capm to the PMOS rows' top bus
 PLATE_ENCLOSURE = 0.2      # met3 beyond capm
 TOP_PLATE_INSET = 0.195
@@ -219,7 +222,7 @@ def trunk_x():
     rows_left = places[LEFT_TRUNKS[-1]] + ROWS_LEFT
     right = max(rows_left + sum(group_width(group) for group in row.groups)
                 + sum(group_gap(a, b) for a, b in zip(row.groups, row.groups[1:])) for row in ROWS)
-    x = max(right + NWELL_ENCLOSURE + 1.0, plate_left() + PLATES * PLATE + (PLATES - 1) * MIM_SPACE + TRUNK_TO_CAP)
+    x = max(right + NWELL_ENCLOSURE + 1.0, plate_left() + PLATE_COLUMNS * PLATE + (PLATE_COLUMNS - 1) * MIM_SPACE + TRUNK_TO_CAP)
     for net in RIGHT_TRUNKS[:-1]:
         places[net] = snap(x)
         x += TRUNK_PITCH
@@ -472,16 +475,17 @@ def draw_plates(cell, trunks, y0):
     """The plates on one met3 sheet (vdd) under one met4 sheet (pbias); returns the trunks' via heights."""
     pitch = PLATE + MIM_SPACE
     x0 = plate_left()
-    x1 = x0 + PLATES * PLATE + (PLATES - 1) * MIM_SPACE
-    y1 = y0 + PLATE
+    x1 = x0 + PLATE_COLUMNS * PLATE + (PLATE_COLUMNS - 1) * MIM_SPACE
+    y1 = y0 + PLATE_SPAN
     count = int((PLATE - 0.6) / VIA3_PITCH) + 1
     first = (PLATE - (count - 1) * VIA3_PITCH) / 2
     for plate in range(PLATES):
-        left = x0 + plate * pitch
-        cell.box("capm", left, y0, left + PLATE, y1)
+        left = x0 + (plate % PLATE_COLUMNS) * pitch
+        bottom = y0 + (plate // PLATE_COLUMNS) * pitch
+        cell.box("capm", left, bottom, left + PLATE, bottom + PLATE)
         for row in range(count):
             for column in range(count):
-                cell.square("via3", left + first + column * VIA3_PITCH, y0 + first + row * VIA3_PITCH, VIA3)
+                cell.square("via3", left + first + column * VIA3_PITCH, bottom + first + row * VIA3_PITCH, VIA3)
 
     # bottom plate, carried on over the vdd trunk
     vdd = trunks["vdd"]
@@ -502,7 +506,7 @@ def draw_plates(cell, trunks, y0):
 
 
 def plate_top_of(placed):
-    return snap(row_top(*placed[-1][:2]) + PLATE_CLEARANCE) + PLATE + PLATE_ENCLOSURE
+    return snap(row_top(*placed[-1][:2]) + PLATE_CLEARANCE) + PLATE_SPAN + PLATE_ENCLOSURE
 
 
 def draw_wells(cell, trunks, placed):

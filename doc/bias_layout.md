@@ -1,6 +1,6 @@
 # Bias block
 
-pyro_bias is drawn as six rows of single-finger units under a row of eight MIM plates. Every MOS of ip/pyro_bias.spice is a device of its own in the layout, so LVS matches unit for unit and the extracted block simulates the same devices as the schematic. `make layout` writes build/gds/pyro_bias.gds with layout/pyro_bias.py, which places each row from a list of diffusion nets and draws the straight straps between the units with gdstk.
+pyro_bias is drawn as six rows of single-finger units under eight MIM plates in two rows of four. Every MOS of ip/pyro_bias.spice is a device of its own in the layout, so LVS matches unit for unit and the extracted block simulates the same devices as the schematic. `make layout` writes build/gds/pyro_bias.gds with layout/pyro_bias.py, which places each row from a list of diffusion nets and draws the straight straps between the units with gdstk.
 
 ## Placement
 
@@ -19,12 +19,12 @@ Each stack is folded to and fro along one diffusion, so neighbouring units share
 
 iba and ibr share one diffusion in row 6. Each letter of `ABBAABBAABBAAB` is one half-period, a unit from vdd to the middle node and a unit from the middle node to the output, and neighbouring half-periods of one output share that output's drain. Seven half-periods a side cannot share one centroid in a single row, so the two centroids lie 1.2 um apart, two sevenths of a unit pitch. Both outputs see the diode stacks of row 5 directly below them.
 
-The eight 31.5 um plates stand above row 6 with nothing below met3 under them except one vdd well that covers the whole plate row, because the kit's design rules forbid an edge of a lower layer inside capm (capm.10). The bottom plates are one met3 sheet carried on over the vdd trunk. One met4 sheet over all eight plates carries pbias, so its wiring faces its own bottom plate, and a 3.2 um met4 strap takes it out to the pbias trunk. A run of the kit's sky130A.lydrc with its FEOL section on and one thread, outside CI, reported no item on the block.
+The eight 31.5 um plates stand in two rows of four above row 6 with nothing below met3 under them except one vdd well that covers the whole plate row, because the kit's design rules forbid an edge of a lower layer inside capm (capm.10). The bottom plates are one met3 sheet carried on over the vdd trunk. One met4 sheet over all eight plates carries pbias, so its wiring faces its own bottom plate, and a 3.2 um met4 strap takes it out to the pbias trunk. A run of the kit's sky130A.lydrc with its FEOL section on and one thread, outside CI, reported no item on the block.
 
 | figure | value |
 |---|---|
-| block | 264.3 um x 72.4 um |
-| area (pyro_bias.area_um2) | 19144 um2 |
+| block | 163.8 um x 104.8 um |
+| area (pyro_bias.area_um2) | 17158 um2 |
 
 ## Ports and wiring
 
@@ -40,9 +40,9 @@ From the extraction of `signoff run signoff/bias.toml -j 3` with eight plates (`
 
 | net | vdd | vss | iref | nbias | pbias | vcm | vcas | iba | ibr |
 |---|---|---|---|---|---|---|---|---|---|
-| fF | 2567 | 1861 | 213 | 0.3 | 919 | 35 | 18 | 49 | 58 |
+| fF | 2467 | 1784 | 213 | 0.3 | 887 | 35 | 18 | 40 | 43 |
 
-Of pbias's 919 fF, 836 fF go to vdd, 29.9 fF to vss and 8.2 fF to iref. Most of vdd and vss is the vdd wells' junction to the substrate. pyro_bias.wiring_fF is 2992 fF in all.
+Of pbias's 887 fF, 812 fF go to vdd, 23.2 fF to vss and 8.2 fF to iref. Most of vdd and vss is the vdd wells' junction to the substrate. pyro_bias.wiring_fF is 2876 fF in all.
 
 ## Currents
 
@@ -54,10 +54,10 @@ The bias bench feeds iref with the fixture's 100 nA from vdd and holds iba and i
 | ss_cold | 78.04 nA | 60 to 100 nA |
 | ff_hot | 81.67 nA | 60 to 100 nA |
 
-In 30 mismatch samples at tt, |iba - ibr| is at most 2.78 nA against 4 nA, with an RMS of 1.20 nA. These come from `signoff run signoff/bias.toml -j 3` with eight plates, which ends SIGNOFF PASS. The plates draw no current, but the kit's mismatch draws go device by device, so each added instance changes which values every sample draws. With five plates the same run read 2.52 nA and 1.06 nA.
+In 30 mismatch samples at tt, |iba - ibr| is at most 2.45 nA against 4 nA, with an RMS of 1.00 nA. These come from `signoff run signoff/bias.toml -j 3` with eight plates, which ends SIGNOFF PASS. The plates draw no current, but the kit's mismatch draws go device by device, so each added instance changes which values every sample draws. With five plates the same run read 2.52 nA and 1.06 nA.
 
 ![Bias block](img/bias_layout.png)
 
 The picture is drawn by `make layout-view`.
 
-The block had five plates when it was first drawn, and with it extracted the supply step read 1.64 mV at ss_hot. The plates went to eight, and the cancel mirror got a third, (doc/failures.md, "Supply step of 3 mV with the cells extracted").
+The block had five plates when it was first drawn, and with it extracted the supply step read 1.64 mV at ss_hot. The plates went to eight in two rows, so that the block keeps the width of its rows in the macro, and the cancel mirror got a third, (doc/failures.md, "Supply step of 3 mV with the cells extracted").

@@ -307,7 +307,7 @@ With the drawn cell extracted, the supply_step row read 2.93 mV to 3.16 mV at th
 - Limits of the fix:
   - Ideal capacitors of 20 pF and 8 pF gave no less than 1.41 mV at fs_hot. The rest is the schematic's own 1.27 mV, which a slow drift of the cells' shift loop sets hundreds of microseconds after the step.
   - The kit's Magic rules give poly and metal their capacitance to the substrate with no n-well named below them (`defaultareacap allm1 metal1 25.78`). The vdd well now stretched under the source row's pbias bus therefore does not show in the extraction: pbias keeps 10.6 fF to vss in each extracted cell.
-- With the OTA, the buffer, the test mux and the cancel mirror drawn and extracted as well, the row read 1.69 mV at ss_hot (`signoff sim signoff/pyro.toml rejection --corner ss_hot,fs_hot,tt --samples 0`). The bias block drawn with its five plates read 1.64 mV at ss_hot on its own. Ideal capacitors on copies of the deck gave 1.57 mV with 5 pF more on pbias alone and 1.36 mV with 6 pF more on pbias and 2 pF more on rout, since the two lines' lags add. The bias block now has eight plates (16 pF) and the cancel mirror three (6 pF). With every leaf extracted the row reads 1.30 mV to 1.53 mV over the six corners (`signoff sim signoff/pyro.toml rejection --corner tt,ss_hot,fs_hot,ff_hot,ss_cold,sf_cold --samples 0`), 23.5 % margin at ss_hot.
+- With the OTA, the buffer, the test mux and the cancel mirror drawn and extracted as well, the row read 1.69 mV at ss_hot (`signoff sim signoff/pyro.toml rejection --corner ss_hot,fs_hot,tt --samples 0`). The bias block drawn with its five plates read 1.64 mV at ss_hot on its own. Ideal capacitors on copies of the deck gave 1.57 mV with 5 pF more on pbias alone and 1.36 mV with 6 pF more on pbias and 2 pF more on rout, since the two lines' lags add. The bias block now has eight plates (16 pF) and the cancel mirror three (6 pF). With every leaf extracted and the bias block's plates in two rows of four, the row reads 1.28 mV to 1.49 mV over the six corners (`signoff sim signoff/pyro.toml rejection --corner tt,ss_hot,fs_hot,ff_hot,ss_cold,sf_cold --samples 0`), 25.4 % margin at ss_hot.
 
 ## Buffer follower too far from a tap
 
@@ -335,7 +335,7 @@ The first drawn OTA failed LVS with 16 nets in the layout against 15 in the sche
 The OTA's own bench first read 36.1, 41.1 and 30.1 degrees of phase margin at tt, ss_cold and ff_hot (extracted, 37.2 to 31.2 degrees on the schematic), against 45 degrees, while the channel's stability bench read 61.5 to 77.7 degrees at unity feedback.
 
 - Cause: the bench held Cf's top plate, sum, by 1 uF to vss, so the full 6 pF loaded out and the output stage's pole fell near 20 kHz, under the 26 kHz crossing. At unity feedback the OTA's inverting input is out, and sum is held only by its own capacitance and by the chain, so Cf loads out through sum's few hundred femtofarads.
-- Fix: the bench gives sum 0.15 pF (the extracted wiring of the array's output, the first cell, the OTA's input and the cancel mirror, the channel's 20 fF estimate and the junctions) and the chain's 200 MOhm back to out. It reads 71.0, 78.0 and 62.3 degrees (`signoff run signoff/ota.toml`), as the channel's own bench does.
+- Fix: the bench gives sum 0.15 pF (the extracted wiring of the array's output, the first cell, the OTA's input and the cancel mirror, the wiring between the blocks and the junctions) and the chain's 200 MOhm back to out. It reads 71.0, 78.0 and 62.3 degrees (`signoff run signoff/ota.toml`), as the channel's own bench does.
 - A load of 6 pF straight to ground on ota_out would leave the OTA with 30 degrees at ff_hot. Schematic scans with 20 to 28 zero-resistor segments of 250 um gave 45.6 to 51.4 degrees there. No load of that kind is on ota_out in the channel.
 
 ## Input bias currents 4.3 nA apart in mismatch

@@ -19,13 +19,13 @@ The cancel mirror does not tap its own substrate, so a p+ tap column 30 um tall 
 | pyro_prcell | 8 | 75.4 x 69.0 | 8 x 5,200 |
 | pyro_cf | 1 | 55.5 x 55.5 | 3,080 |
 | pyro_cancel | 1 | 98.2 x 41.2 | 4,050 |
-| pyro_bias | 1 | 167.3 x 72.4 | 12,120 |
+| pyro_bias | 1 | 163.8 x 104.8 | 17,160 |
 | pyro_ota | 1 | 282.3 x 25.0 | 7,040 |
 | pyro_buffer | 1 | 20.2 x 47.1 | 950 |
 | pyro_testmux | 1 | 30.5 x 20.4 | 620 |
-| pyro_channel | | 580.3 x 371.2 | 215,390 |
+| pyro_channel | | 576.8 x 371.2 | 214,090 |
 
-The blocks fill 83,300 um2, about 39 % of the outline. The stacks set the height, and the room above the attenuator, the cancel mirror, Cf and the bias block is left free.
+The blocks fill 88,340 um2, about 41 % of the outline. The stacks set the height, and the room above the attenuator, the cancel mirror, Cf and the bias block is left free.
 
 ## Wiring
 
@@ -39,7 +39,7 @@ The extracted capacitance on the sensitive nets, from `signoff run signoff/macro
 |---|---|---|---|---|
 | sum | 127.8 | 97.2 | 30.6 | 300 |
 | ota_out | 161.5 | 146.2 | 15.3 | |
-| ain | 875.2 | 804.1 | 71.1 | |
+| ain | 884.6 | 810.1 | 74.5 | |
 
 The blocks-alone column adds each block's own extraction on the same net (`signoff extract` of each block's configuration, read with tools/net_capacitance.py). In the whole macro sum has 2.5 fF to vdd and 1.7 fF to pbias, and its largest couplings are to vss (30.2 fF) and to ota_out (25.9 fF, beside the 6 pF of Cf). ain gains the most because its track runs from the attenuator to the multiplexer and the bias block, about 500 um. Most of ain's capacitance is inside the attenuator.
 
@@ -64,7 +64,7 @@ Every pin is a 2 um piece of its met3 track at the right edge, labelled there in
 | row | limit | value |
 |---|---|---|
 | transimpedance at 10 Hz, tt | 2.5 to 6.5 MOhm | 3.90 MOhm |
-| outline area | at most 0.25 mm2 | 0.2154 mm2 |
+| outline area | at most 0.25 mm2 | 0.2141 mm2 |
 | wiring on sum | at most 300 fF | 127.8 fF |
 
 The planted fault crosses the OTA's inputs in the assembly script's port table, and LVS fails on it. Crossing the two ends of the chain instead is not a fault that LVS can see, because the cell is the same seen from a and from b, and the reversed chain is the same circuit.
