@@ -367,3 +367,72 @@ The same CI run, on a clean clone with an empty HOME and no other work on the ma
 CPU-s and 1396 s on 8 cores, inside the budget of 10,000 CPU-s and 30 minutes (doc/ci_cost.md). The
 sparse solver in every deck but the noise decks, a 200 us step in the thd bench and the model rig's
 sweep in a deck of its own pay for the extraction.
+Every leaf drawn and the channel macro
+--------------------------------------
+
+The OTA, the bias block, the cancel mirror, the buffer and the test multiplexer are now drawn as well,
+each with its own configuration and one row on that block alone, and signoff/pyro.toml gives every leaf
+its layout, so no channel figure runs on a schematic or a wire-load estimate any more. The channel is
+assembled as one hard macro, ``layout/pyro_channel.py``, with its LEF, and ``signoff/macro.toml``
+judges it as one cell: DRC, LVS of the whole channel, extraction, the LEF, a planted slip in the
+assembly script, and three rows. The figures come from the clean-clone CI run of commit 35b277e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - row
+     - worst figure
+     - limit
+     - margin
+   * - phase_margin (ota)
+     - 61.9 degrees at ff_hot
+     - 45 degrees
+     - 38 %
+   * - bias_current (bias)
+     - 78.0 nA at ss_cold
+     - 60 to 100 nA
+     - 90 % of the half window
+   * - bias_difference (bias)
+     - 2.45 nA in 30 samples at tt
+     - 4 nA
+     - 39 %
+   * - mirror_ratio (cancel)
+     - 3.74 % in 90 samples
+     - 10 %
+     - 63 %
+   * - output_resistance (buffer)
+     - 0.575 MOhm at ff_hot
+     - 1 MOhm
+     - 42 %
+   * - sens_leakage (testmux)
+     - 0.7 pA at ff_hot
+     - 1 nA
+     - over 99 %
+   * - transimpedance (macro, tt)
+     - 3.90 MOhm
+     - 2.5 to 6.5 MOhm
+     - 56 %
+   * - area (macro)
+     - 0.214 mm2
+     - 0.25 mm2
+     - 14 %
+   * - sum_wiring (macro)
+     - 127.8 fF
+     - 300 fF
+     - 57 %
+
+The macro keeps 14 % of its area budget, because the decoupling plates added for the supply step
+(eight on pbias, three on rout) take about 0.011 mm2. The blocks fill 41 % of the outline, so a tighter
+floorplan has room. Three leaves changed their schematics when drawn. The OTA's input pair is written
+as four 10/8 halves for its ABBA quad. iba and ibr are seven stacks of two units a side, because four
+single units missed the difference row in mismatch. The estimated wire loads are gone from every leaf
+and from the top level, because LVS refuses ideal elements.
+
+The channel's benches simulate every leaf extracted but not the wiring between them, which adds 31 fF
+to sum, 15 fF to ota_out and 75 fF to ain in the macro's extraction. Only the macro's transimpedance
+at tt simulates it. The OTA's own bench loads Cf through sum's own capacitance, as the channel does at
+unity feedback. A bench that held sum at an AC ground read 30 degrees at ff_hot (doc/failures.md).
+The cancel mirror's pair lies about a shared source between dummies rather than interdigitated, since
+each device is one finger. The planted slip crosses the OTA's inputs in the assembly script, because a
+reversed chain is the same circuit and LVS cannot see it.

@@ -1,8 +1,9 @@
-"""Groups of single-finger MOS devices with their tap strips, met1 buses and met2 trunks, for the small leaves."""
+"""Rows of single-finger MOS devices with their tap strips, met1 buses and met2 trunks, and the geometry every leaf shares."""
 
 import collections
 
-from sky130 import CONTACT, IMPLANT_ENCLOSURE, LI_CONTACT, NPC_CONTACT, NWELL_ENCLOSURE, VIA1, Drawing, poly_contact
+from sky130 import (CONTACT, IMPLANT_ENCLOSURE, LI_CONTACT, NPC_CONTACT, NWELL_ENCLOSURE, NWELL_SPACE, VIA1, Drawing,
+                    poly_contact)
 
 Gate = collections.namedtuple("Gate", "net w l")
 Island = collections.namedtuple("Island", "nets gates")
@@ -14,6 +15,8 @@ Group = collections.namedtuple("Group", "name islands well lvt below above tag",
 # GEOMETRY (um)
 SD = 0.29                  # contacted diffusion between and beside gates
 ISLAND_SPACE = 0.27
+SUBSTRATE_SPACE = 0.39     # n+ diffusion and p+ tap beyond a neighbouring well
+SAME_BODY_SPACE = 0.64     # groups on one body, implants 0.39 apart
 GATE_CONTACT = 0.325       # diffusion edge to the poly contact's centre
 BUS_FIRST = 0.45           # diffusion edge to the nearest bus below
 BUS_PITCH = 0.5
@@ -25,6 +28,7 @@ LI_HALF = CONTACT / 2
 LICON_PITCH = 0.5
 ENDCAP = 0.13
 LVTN_ENCLOSURE = 0.18
+OVER_WIDTH = 0.23          # met1 straps across a stack, each over one mcon
 SHORT_GATE = 0.6           # below this a diffusion's li column may not pass the gate contacts beside it
 GRID = 0.005
 
@@ -50,6 +54,30 @@ def group_width(group):
     return sum(island_width(item) for item in group.islands) + ISLAND_SPACE * (len(group.islands) - 1)
 
 
+def group_gap(left, right):
+    if left.well == right.well:
+        return SAME_BODY_SPACE
+    if left.well and right.well:
+        return NWELL_SPACE + 2 * NWELL_ENCLOSURE
+    return NWELL_ENCLOSURE + SUBSTRATE_SPACE
+
+
+def row_fingers(group, x):
+    """Every gate of a group as (island, index, gate, left edge, right edge), and every diffusion as (net, centre, height)."""
+    gates, diffusions = [], []
+    for item in group.islands:
+        for index, net in enumerate(item.nets):
+            height = max(gate.w for gate in item.gates[max(index - 1, 0):index + 1])
+            diffusions.append((net, snap(x + SD / 2), height))
+            x += SD
+            if index < len(item.gates):
+                gate = item.gates[index]
+                gates.append((item, index, gate, snap(x), snap(x + gate.l)))
+                x += gate.l
+        x += ISLAND_SPACE
+    return gates, diffusions
+
+
 def group_height(group):
     return max(gate.w for item in group.islands for gate in item.gates)
 
@@ -73,20 +101,13 @@ def extent(group, x, y0):
 
 def fingers(group, x):
     """Every gate as (island, index, gate, left edge, right edge), and every diffusion as (net, centre, height, lengths)."""
-    gates, diffusions = [], []
     for item in group.islands:
         if len({gate.w for gate in item.gates}) > 1:
             raise ValueError(f"an island of {group.name} mixes widths")
-        for index, net in enumerate(item.nets):
-            beside = item.gates[max(index - 1, 0):index + 1]
-            diffusions.append((net, snap(x + SD / 2), beside[0].w, [gate.l for gate in beside]))
-            x += SD
-            if index < len(item.gates):
-                gate = item.gates[index]
-                gates.append((item, index, gate, snap(x), snap(x + gate.l)))
-                x += gate.l
-        x += ISLAND_SPACE
-    return gates, diffusions
+    gates, diffusions = row_fingers(group, x)
+    lengths = [[gate.l for gate in item.gates[max(index - 1, 0):index + 1]]
+               for item in group.islands for index in range(len(item.nets))]
+    return gates, [diffusion + (beside,) for diffusion, beside in zip(diffusions, lengths)]
 
 
 class Cell:
@@ -110,6 +131,81 @@ class Cell:
         self.square("licon", x, y, CONTACT)
         self.square("npc", x, y, NPC_CONTACT)
         self.square("li", x, y, LI_CONTACT)
+
+    # ROW PIECES shared by the scripts that draw rows of their own
+
+    def diffusions(self, gates, x0, x1, y0, height, p_type, lvt=False):
+        """A group's diffusion under each gate, its source and drain implant, and the lvt marker."""
+        for item, index, gate, left, right in gates:
+            self.box("diff", left - SD, y0, right + SD, y0 + gate.w)
+        self.box("psdm" if p_type else "nsdm", x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE, x1 + IMPLANT_ENCLOSURE,
+                 y0 + height + IMPLANT_ENCLOSURE)
+        if lvt:
+            self.box("lvtn", x0 - LVTN_ENCLOSURE, y0 - LVTN_ENCLOSURE, x1 + LVTN_ENCLOSURE, y0 + height + LVTN_ENCLOSURE)
+
+    def tap_licons(self, x0, x1, tap_y):
+        """The tap strip's contacts, with an mcon on every second one."""
+        position = x0 + 0.2
+        count = 0
+        while position + CONTACT <= x1 - 0.2:
+            self.square("licon", position + LI_HALF, tap_y, CONTACT)
+            if count % 2 == 0:
+                self.mcon(position + LI_HALF, tap_y)
+            position += LICON_PITCH
+            count += 1
+
+    def tap_strip(self, x0, x1, tap_y, p_type):
+        """A group's tap strip with its implant and li, and its contacts."""
+        self.box("tap", x0, tap_y - TAP_HALF, x1, tap_y + TAP_HALF)
+        self.box("nsdm" if p_type else "psdm", x0 - IMPLANT_ENCLOSURE, tap_y - TAP_HALF - IMPLANT_ENCLOSURE,
+                 x1 + IMPLANT_ENCLOSURE, tap_y + TAP_HALF + IMPLANT_ENCLOSURE)
+        self.box("li", x0, tap_y - 0.125, x1, tap_y + 0.125)
+
+    def diffusion_licons(self, centre, y0, height):
+        """A diffusion's column of contacts; returns the diffusion's top edge."""
+        count = int((height - 0.3 - CONTACT) / LICON_PITCH) + 1
+        first = y0 + (height - (count - 1) * LICON_PITCH) / 2
+        for step in range(count):
+            self.square("licon", centre, first + step * LICON_PITCH, CONTACT)
+        return y0 + height
+
+    def to_bus(self, net, centre, y0, top, bus_below, bus_above, where):
+        """A diffusion's li column down or up to its net's met1 bus."""
+        if (bus := bus_below(net)) is not None:
+            self.box("li", centre - LI_HALF, bus - 0.1, centre + LI_HALF, top)
+        elif (bus := bus_above(net)) is not None:
+            self.box("li", centre - LI_HALF, y0, centre + LI_HALF, bus + 0.1)
+        else:
+            raise ValueError(f"no bus for {net} in {where}")
+        self.mcon(centre, bus)
+        self.buses[(bus, net)].append(centre)
+
+    def gate_contacts(self, gates, body_net, y0, own_contact_y, tap_y, bus_below, bus_above, where):
+        """Each gate's poly and its contact, taken to its bus: above the row, or below it for a gate marked down."""
+        for item, index, gate, left, right in gates:
+            middle = snap((left + right) / 2)
+            if gate.down:
+                self.box("poly", left, y0 - GATE_CONTACT - 0.185, right, y0 + gate.w + ENDCAP)
+                self.li_contact(middle, y0 - GATE_CONTACT)
+                if gate.net == body_net:
+                    self.box("li", middle - LI_HALF, tap_y, middle + LI_HALF, y0 - GATE_CONTACT)
+                else:
+                    bus = bus_below(gate.net)
+                    self.box("li", middle - LI_HALF, bus - 0.1, middle + LI_HALF, y0 - GATE_CONTACT)
+                    self.mcon(middle, bus)
+                    self.buses[(bus, gate.net)].append(middle)
+                continue
+            self.box("poly", left, y0 - ENDCAP, right, own_contact_y + 0.185)
+            bus = bus_above(gate.net)
+            if bus is None:
+                raise ValueError(f"no bus for the gate {gate.net} in {where}")
+            if bus == own_contact_y:
+                poly_contact(self.draw, middle, own_contact_y)
+            else:
+                self.li_contact(middle, own_contact_y)
+                self.box("li", middle - LI_HALF, own_contact_y, middle + LI_HALF, bus + 0.1)
+                self.mcon(middle, bus)
+            self.buses[(bus, gate.net)].append(middle)
 
     def tap_column(self, x, y0, y1, net, bus_y, implant="psdm", tag=""):
         """A vertical tap strip with its li, taken to the met1 bus of its net at bus_y."""
@@ -144,21 +240,13 @@ class Cell:
             return None
 
         # diffusion, implants, well
-        for item, index, gate, left, right in gates:
-            self.box("diff", left - SD, y0, right + SD, y0 + gate.w)
-        implant = "psdm" if p_type else "nsdm"
-        self.box(implant, x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE, x1 + IMPLANT_ENCLOSURE, y0 + height + IMPLANT_ENCLOSURE)
-        if group.lvt:
-            self.box("lvtn", x0 - LVTN_ENCLOSURE, y0 - LVTN_ENCLOSURE, x1 + LVTN_ENCLOSURE, y0 + height + LVTN_ENCLOSURE)
+        self.diffusions(gates, x0, x1, y0, height, p_type, group.lvt)
         if p_type:
             self.box("nwell", x0 - NWELL_ENCLOSURE, tap_y - TAP_HALF - NWELL_ENCLOSURE, x1 + NWELL_ENCLOSURE,
                      y0 + height + NWELL_ENCLOSURE)
 
         # tap strip, its li and its bus
-        self.box("tap", x0, tap_y - TAP_HALF, x1, tap_y + TAP_HALF)
-        self.box("nsdm" if p_type else "psdm", x0 - IMPLANT_ENCLOSURE, tap_y - TAP_HALF - IMPLANT_ENCLOSURE,
-                 x1 + IMPLANT_ENCLOSURE, tap_y + TAP_HALF + IMPLANT_ENCLOSURE)
-        self.box("li", x0, tap_y - 0.125, x1, tap_y + 0.125)
+        self.tap_strip(x0, x1, tap_y, p_type)
         position = x0 + 0.2
         count = 0
         while position + CONTACT <= x1 - 0.2:
@@ -171,11 +259,7 @@ class Cell:
 
         # diffusion contacts and their way to the buses
         for net, centre, diffusion_height, lengths in diffusions:
-            count = int((diffusion_height - 0.3 - CONTACT) / LICON_PITCH) + 1
-            first = y0 + (diffusion_height - (count - 1) * LICON_PITCH) / 2
-            for step in range(count):
-                self.square("licon", centre, first + step * LICON_PITCH, CONTACT)
-            top = y0 + diffusion_height
+            top = self.diffusion_licons(centre, y0, diffusion_height)
             if net == body(group):
                 self.box("li", centre - LI_HALF, tap_y, centre + LI_HALF, top)
             elif (bus := level_of(net, below, below_y)) is not None:

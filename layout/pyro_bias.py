@@ -4,8 +4,10 @@ import collections
 
 import gdstk
 
-from sky130 import (CONTACT, DIFF_TO_NWELL, IMPLANT_ENCLOSURE, LI_CONTACT, MIM_SPACE, NPC_CONTACT, NWELL_ENCLOSURE,
-                    NWELL_SPACE, VIA1, VIA2, VIA3, Drawing, command_line, poly_contact)
+from sky130 import DIFF_TO_NWELL, MIM_SPACE, NPC_CONTACT, NWELL_ENCLOSURE, NWELL_SPACE, VIA1, VIA2, VIA3, command_line
+from fingers import Cell as RowCell
+from fingers import (BUS_FIRST, BUS_HALF, BUS_PITCH, BUS_SPACE, GATE_CONTACT, LI_HALF, OVER_WIDTH, TAP_HALF, body,
+                     group_gap, group_height, group_width, levels, snap, row_fingers as fingers)
 
 Gate = collections.namedtuple("Gate", "net w l down", defaults=[False])  # down: contacted below the diffusion
 Island = collections.namedtuple("Island", "nets gates")
@@ -106,20 +108,6 @@ TAP_TO_TRUNK = {"vss", "vdd"}
 # GEOMETRY (um)
 ROWS_LEFT = 1.5            # from the last left trunk to the first diffusion
 BOTTOM = 2.2               # lowest implant of the first row, above the link
-SD = 0.29
-ISLAND_SPACE = 0.27
-SUBSTRATE_SPACE = 0.39
-SAME_BODY_SPACE = 0.64
-ENDCAP = 0.13
-GATE_CONTACT = 0.325
-BUS_FIRST = 0.45
-BUS_PITCH = 0.5
-BUS_HALF = 0.15
-BUS_SPACE = 0.14
-TAP_HALF = 0.17
-LI_HALF = CONTACT / 2
-LICON_PITCH = 0.5
-OVER_WIDTH = 0.23
 ROW_CLEARANCE = 0.5        # top bus of a row to the lowest shape of the next
 # Every vdd well reaches over its row's pbias bus, a vdd well lies under the sink rows' pbias buses and
 # under the right trunks, so that pbias's gate poly and metal face vdd rather than the substrate.
@@ -147,40 +135,8 @@ PBIAS_OFFSET = 1.5         # vdd trunk to pbias trunk, room for the bottom plate
 TOP_MARGIN = 0.5
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def levels(entries):
-    return [(entry,) if isinstance(entry, str) else tuple(entry) for entry in entries]
-
-
-def group_height(group):
-    return max(gate.w for item in group.islands for gate in item.gates)
-
-
 def row_height(row):
     return max(group_height(group) for group in row.groups)
-
-
-def body(group):
-    return group.well or "vss"
-
-
-def island_width(item):
-    return sum(gate.l for gate in item.gates) + SD * len(item.nets)
-
-
-def group_width(group):
-    return sum(island_width(item) for item in group.islands) + ISLAND_SPACE * (len(group.islands) - 1)
-
-
-def group_gap(left, right):
-    if left.well == right.well:
-        return SAME_BODY_SPACE
-    if left.well and right.well:
-        return NWELL_SPACE + 2 * NWELL_ENCLOSURE
-    return NWELL_ENCLOSURE + SUBSTRATE_SPACE
 
 
 def below_count(row):
@@ -258,44 +214,12 @@ def placement():
     return placed
 
 
-def fingers(group, x):
-    """Every gate as (island, index, gate, left edge, right edge), and every diffusion as (net, centre, height)."""
-    gates, diffusions = [], []
-    for item in group.islands:
-        for index, net in enumerate(item.nets):
-            height = max(gate.w for gate in item.gates[max(index - 1, 0):index + 1])
-            diffusions.append((net, snap(x + SD / 2), height))
-            x += SD
-            if index < len(item.gates):
-                gate = item.gates[index]
-                gates.append((item, index, gate, snap(x), snap(x + gate.l)))
-                x += gate.l
-        x += ISLAND_SPACE
-    return gates, diffusions
-
-
-class Cell:
+class Cell(RowCell):
     """The drawing and the bus connections gathered while the rows are drawn."""
 
     def __init__(self, name):
-        self.draw = Drawing(name)
-        self.buses = collections.defaultdict(list)  # (y, net) or ("over", y, net) -> x of every connection
+        super().__init__(name)
         self.wells = []                             # (net, x0, y0, x1, y1)
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.draw.box(layer, snap(x0), snap(y0), snap(x1), snap(y1))
-
-    def square(self, layer, x, y, size):
-        self.draw.square(layer, snap(x), snap(y), size)
-
-    def mcon(self, x, y):
-        self.square("mcon", x, y, CONTACT)
-
-    def li_contact(self, x, y):
-        """Poly contact up to li only."""
-        self.square("licon", x, y, CONTACT)
-        self.square("npc", x, y, NPC_CONTACT)
-        self.square("li", x, y, LI_CONTACT)
 
 
 def draw_row(cell, row, y0, groups):
@@ -315,6 +239,12 @@ def draw_row(cell, row, y0, groups):
                 return ys[level]
         return None
 
+    def bus_below(net):
+        return level_of(net, below, below_y)
+
+    def bus_above(net):
+        return level_of(net, above, above_y)
+
     for group, x in groups:
         gates, diffusions = fingers(group, x)
         x0, x1 = x, snap(x + group_width(group))
@@ -323,10 +253,7 @@ def draw_row(cell, row, y0, groups):
         p_type = group.well is not None
 
         # diffusion, implants, well
-        for item, index, gate, left, right in gates:
-            cell.box("diff", left - SD, y0, right + SD, y0 + gate.w)
-        cell.box("psdm" if p_type else "nsdm", x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE,
-                 x1 + IMPLANT_ENCLOSURE, y0 + height + IMPLANT_ENCLOSURE)
+        cell.diffusions(gates, x0, x1, y0, height, p_type)
         if p_type:
             well_top = y0 + height + NWELL_ENCLOSURE
             if group.well == "vdd" and (bus := level_of("pbias", above, above_y)) is not None:
@@ -339,30 +266,16 @@ def draw_row(cell, row, y0, groups):
                                snap(strip[1])))
 
         # tap strip, its li and met1
-        cell.box("tap", x0, tap_y - TAP_HALF, x1, tap_y + TAP_HALF)
-        cell.box("nsdm" if p_type else "psdm", x0 - IMPLANT_ENCLOSURE, tap_y - TAP_HALF - IMPLANT_ENCLOSURE,
-                 x1 + IMPLANT_ENCLOSURE, tap_y + TAP_HALF + IMPLANT_ENCLOSURE)
-        cell.box("li", x0, tap_y - 0.125, x1, tap_y + 0.125)
+        cell.tap_strip(x0, x1, tap_y, p_type)
         if body(group) in TAP_TO_TRUNK:
             cell.buses[(tap_y, body(group))] += [x0 + 0.2, x1 - 0.2]
         else:
             cell.box("met1", x0, tap_y - BUS_HALF, x1, tap_y + BUS_HALF)
-        position = x0 + 0.2
-        count = 0
-        while position + CONTACT <= x1 - 0.2:
-            cell.square("licon", position + LI_HALF, tap_y, CONTACT)
-            if count % 2 == 0:
-                cell.mcon(position + LI_HALF, tap_y)
-            position += LICON_PITCH
-            count += 1
+        cell.tap_licons(x0, x1, tap_y)
 
         # diffusion contacts and their way to the buses
         for net, centre, diffusion_height in diffusions:
-            count = int((diffusion_height - 0.3 - CONTACT) / LICON_PITCH) + 1
-            first = y0 + (diffusion_height - (count - 1) * LICON_PITCH) / 2
-            for step in range(count):
-                cell.square("licon", centre, first + step * LICON_PITCH, CONTACT)
-            top = y0 + diffusion_height
+            top = cell.diffusion_licons(centre, y0, diffusion_height)
             if net == body(group):
                 cell.box("li", centre - LI_HALF, tap_y, centre + LI_HALF, top)
                 if (bus := level_of(net, below, below_y)) is not None:
@@ -372,42 +285,11 @@ def draw_row(cell, row, y0, groups):
                 cell.box("li", centre - LI_HALF, y0, centre + LI_HALF, top)
                 cell.mcon(centre, bus)
                 cell.buses[("over", bus, net)].append(centre)
-            elif (bus := level_of(net, below, below_y)) is not None:
-                cell.box("li", centre - LI_HALF, bus - 0.1, centre + LI_HALF, top)
-                cell.mcon(centre, bus)
-                cell.buses[(bus, net)].append(centre)
-            elif (bus := level_of(net, above, above_y)) is not None:
-                cell.box("li", centre - LI_HALF, y0, centre + LI_HALF, bus + 0.1)
-                cell.mcon(centre, bus)
-                cell.buses[(bus, net)].append(centre)
             else:
-                raise ValueError(f"no bus for {net} in {group.name}")
+                cell.to_bus(net, centre, y0, top, bus_below, bus_above, group.name)
 
         # gates and their contacts
-        for item, index, gate, left, right in gates:
-            middle = snap((left + right) / 2)
-            if gate.down:
-                cell.box("poly", left, y0 - GATE_CONTACT - 0.185, right, y0 + gate.w + ENDCAP)
-                cell.li_contact(middle, y0 - GATE_CONTACT)
-                if gate.net == body(group):
-                    cell.box("li", middle - LI_HALF, tap_y, middle + LI_HALF, y0 - GATE_CONTACT)
-                else:
-                    bus = level_of(gate.net, below, below_y)
-                    cell.box("li", middle - LI_HALF, bus - 0.1, middle + LI_HALF, y0 - GATE_CONTACT)
-                    cell.mcon(middle, bus)
-                    cell.buses[(bus, gate.net)].append(middle)
-                continue
-            cell.box("poly", left, y0 - ENDCAP, right, own_contact_y + 0.185)
-            bus = level_of(gate.net, above, above_y)
-            if bus is None:
-                raise ValueError(f"no bus for the gate {gate.net} in {group.name}")
-            if bus == own_contact_y:
-                poly_contact(cell.draw, middle, own_contact_y)
-            else:
-                cell.li_contact(middle, own_contact_y)
-                cell.box("li", middle - LI_HALF, own_contact_y, middle + LI_HALF, bus + 0.1)
-                cell.mcon(middle, bus)
-            cell.buses[(bus, gate.net)].append(middle)
+        cell.gate_contacts(gates, body(group), y0, own_contact_y, tap_y, bus_below, bus_above, group.name)
 
 
 def draw_buses(cell, trunks):

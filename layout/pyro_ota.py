@@ -4,8 +4,10 @@ import collections
 
 import gdstk
 
-from sky130 import (CONTACT, IMPLANT_ENCLOSURE, LI_CONTACT, MIM_VIA_ENCLOSURE, NPC_CONTACT, NWELL_ENCLOSURE,
-                    NWELL_SPACE, VIA1, VIA2, VIA3, Drawing, command_line, poly_contact)
+from sky130 import MIM_VIA_ENCLOSURE, NWELL_ENCLOSURE, VIA1, VIA2, VIA3, command_line
+from fingers import Cell as RowCell
+from fingers import (BUS_FIRST, BUS_HALF, BUS_PITCH, BUS_SPACE, GATE_CONTACT, LI_HALF, TAP_HALF, body, group_gap,
+                     group_width, island, snap, row_fingers as fingers)
 
 Gate = collections.namedtuple("Gate", "net w l down", defaults=[False])  # down: contacted below the diffusion
 Island = collections.namedtuple("Island", "nets gates")
@@ -20,11 +22,6 @@ CREF = Gate("vss", 8, 4, down=True)
 MIRROR = Gate("mirror", 2, 16)
 SINK = Gate("stage1", 8, 4)
 CLAMP = Gate("cgate", 2, 8)
-
-
-def island(*items):
-    """An island from its diffusion nets and gates in turn, left to right."""
-    return Island(list(items[0::2]), list(items[1::2]))
 
 
 # PLACEMENT, one row left to right
@@ -58,20 +55,6 @@ LOCAL = ["feed1", "feed2", "feed3"]
 PORTS = ["vdd", "vss", "inp", "inn", "out", "pbias"]
 
 # GEOMETRY (um)
-SD = 0.29                  # contacted diffusion between and beside gates
-ISLAND_SPACE = 0.27
-SUBSTRATE_SPACE = 0.39     # n+ diffusion and p+ tap beyond a neighbouring well
-SAME_BODY_SPACE = 0.64
-ENDCAP = 0.13
-GATE_CONTACT = 0.325       # from the diffusion edge to the poly contact's centre
-BUS_FIRST = 0.45
-BUS_PITCH = 0.5
-BUS_HALF = 0.15
-BUS_SPACE = 0.14
-TAP_HALF = 0.17
-LI_HALF = CONTACT / 2
-LICON_PITCH = 0.5
-LVTN_ENCLOSURE = 0.18
 TRUNK_HALF = 0.15
 
 # ZERO RESISTOR
@@ -118,32 +101,8 @@ LEFT = 30.2                # first diffusion of the row
 MARKER_X = 30.0            # left end of every strip's marker
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
 def row_height():
     return max(gate.w for group in GROUPS for item in group.islands for gate in item.gates)
-
-
-def body(group):
-    return group.well or "vss"
-
-
-def island_width(item):
-    return sum(gate.l for gate in item.gates) + SD * len(item.nets)
-
-
-def group_width(group):
-    return sum(island_width(item) for item in group.islands) + ISLAND_SPACE * (len(group.islands) - 1)
-
-
-def group_gap(left, right):
-    if left.well == right.well:
-        return SAME_BODY_SPACE
-    if left.well and right.well:
-        return NWELL_SPACE + 2 * NWELL_ENCLOSURE
-    return NWELL_ENCLOSURE + SUBSTRATE_SPACE
 
 
 def strip_y(index):
@@ -167,22 +126,6 @@ def placement():
         placed.append((group, snap(x)))
         x += group_width(group)
     return placed
-
-
-def fingers(group, x):
-    """Every gate of a group as (island, index, gate, left edge, right edge), and every diffusion as (net, centre, height)."""
-    gates, diffusions = [], []
-    for item in group.islands:
-        for index, net in enumerate(item.nets):
-            height = max(gate.w for gate in item.gates[max(index - 1, 0):index + 1])
-            diffusions.append((net, snap(x + SD / 2), height))
-            x += SD
-            if index < len(item.gates):
-                gate = item.gates[index]
-                gates.append((item, index, gate, snap(x), snap(x + gate.l)))
-                x += gate.l
-        x += ISLAND_SPACE
-    return gates, diffusions
 
 
 def level_y():
@@ -209,33 +152,17 @@ def trunk_x():
     }
 
 
-class Cell:
+class Cell(RowCell):
     """The drawing and the bus connections gathered while the row is drawn."""
 
     def __init__(self, name):
-        self.draw = Drawing(name)
-        self.buses = collections.defaultdict(list)  # (y, net) -> x of every connection
+        super().__init__(name)
         self.taps = []                              # (net, y, x0, x1)
         self.wells = []                             # (net, x0, y0, x1, y1)
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.draw.box(layer, snap(x0), snap(y0), snap(x1), snap(y1))
-
-    def square(self, layer, x, y, size):
-        self.draw.square(layer, snap(x), snap(y), size)
 
     def marker(self, layer, x0, y0, x1, y1):
         """A layer that only the resistor needs, given as (layer, datatype)."""
         self.draw.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *layer))
-
-    def mcon(self, x, y):
-        self.square("mcon", x, y, CONTACT)
-
-    def li_contact(self, x, y):
-        """Poly contact up to li only, for a gate whose bus is not the row's first."""
-        self.square("licon", x, y, CONTACT)
-        self.square("npc", x, y, NPC_CONTACT)
-        self.square("li", x, y, LI_CONTACT)
 
 
 def draw_row(cell):
@@ -252,81 +179,32 @@ def draw_row(cell):
         p_type = group.well is not None
 
         # diffusion, implants, wells
-        for item, index, gate, left, right in gates:
-            cell.box("diff", left - SD, y0, right + SD, y0 + gate.w)
-        cell.box("psdm" if p_type else "nsdm", x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE,
-                 x1 + IMPLANT_ENCLOSURE, y0 + group_height + IMPLANT_ENCLOSURE)
-        if group.lvt:
-            cell.box("lvtn", x0 - LVTN_ENCLOSURE, y0 - LVTN_ENCLOSURE, x1 + LVTN_ENCLOSURE,
-                     y0 + group_height + LVTN_ENCLOSURE)
+        cell.diffusions(gates, x0, x1, y0, group_height, p_type, group.lvt)
         if p_type:
             cell.box("nwell", x0 - NWELL_ENCLOSURE, tap_y - TAP_HALF - NWELL_ENCLOSURE, x1 + NWELL_ENCLOSURE,
                      y0 + group_height + NWELL_ENCLOSURE)
 
         # tap strip, its li and its met1
-        cell.box("tap", x0, tap_y - TAP_HALF, x1, tap_y + TAP_HALF)
-        cell.box("nsdm" if p_type else "psdm", x0 - IMPLANT_ENCLOSURE, tap_y - TAP_HALF - IMPLANT_ENCLOSURE,
-                 x1 + IMPLANT_ENCLOSURE, tap_y + TAP_HALF + IMPLANT_ENCLOSURE)
-        cell.box("li", x0, tap_y - 0.125, x1, tap_y + 0.125)
+        cell.tap_strip(x0, x1, tap_y, p_type)
         strip = x0
         if cell.taps and cell.taps[-1][:2] == (body(group), tap_y):
             strip = cell.taps.pop()[2]
         cell.box("met1", strip, tap_y - BUS_HALF, x1, tap_y + BUS_HALF)
-        position = x0 + 0.2
-        count = 0
-        while position + CONTACT <= x1 - 0.2:
-            cell.square("licon", position + LI_HALF, tap_y, CONTACT)
-            if count % 2 == 0:
-                cell.mcon(position + LI_HALF, tap_y)
-            position += LICON_PITCH
-            count += 1
+        cell.tap_licons(x0, x1, tap_y)
         cell.taps.append((body(group), tap_y, strip, x1))
 
         # diffusion contacts and their way to the buses
         for net, centre, diffusion_height in diffusions:
-            count = int((diffusion_height - 0.3 - CONTACT) / LICON_PITCH) + 1
-            first = y0 + (diffusion_height - (count - 1) * LICON_PITCH) / 2
-            for step in range(count):
-                cell.square("licon", centre, first + step * LICON_PITCH, CONTACT)
-            top = y0 + diffusion_height
+            top = cell.diffusion_licons(centre, y0, diffusion_height)
             if net == body(group):
                 cell.box("li", centre - LI_HALF, tap_y, centre + LI_HALF, top)
             elif net in LOCAL:
                 cell.box("li", centre - LI_HALF, y0, centre + LI_HALF, top)
-            elif net in below:
-                cell.box("li", centre - LI_HALF, below[net] - 0.1, centre + LI_HALF, top)
-                cell.mcon(centre, below[net])
-                cell.buses[(below[net], net)].append(centre)
-            elif net in above:
-                cell.box("li", centre - LI_HALF, y0, centre + LI_HALF, above[net] + 0.1)
-                cell.mcon(centre, above[net])
-                cell.buses[(above[net], net)].append(centre)
             else:
-                raise ValueError(f"no bus for {net} in {group.name}")
+                cell.to_bus(net, centre, y0, top, below.get, above.get, group.name)
 
         # gates and their contacts
-        for item, index, gate, left, right in gates:
-            middle = snap((left + right) / 2)
-            if gate.down:
-                cell.box("poly", left, y0 - GATE_CONTACT - 0.185, right, y0 + gate.w + ENDCAP)
-                cell.li_contact(middle, y0 - GATE_CONTACT)
-                if gate.net == body(group):
-                    cell.box("li", middle - LI_HALF, tap_y, middle + LI_HALF, y0 - GATE_CONTACT)
-                else:
-                    bus = below[gate.net]
-                    cell.box("li", middle - LI_HALF, bus - 0.1, middle + LI_HALF, y0 - GATE_CONTACT)
-                    cell.mcon(middle, bus)
-                    cell.buses[(bus, gate.net)].append(middle)
-                continue
-            cell.box("poly", left, y0 - ENDCAP, right, own_contact_y + 0.185)
-            bus = above[gate.net]
-            if bus == snap(own_contact_y):
-                poly_contact(cell.draw, middle, snap(own_contact_y))
-            else:
-                cell.li_contact(middle, own_contact_y)
-                cell.box("li", middle - LI_HALF, own_contact_y, middle + LI_HALF, bus + 0.1)
-                cell.mcon(middle, bus)
-            cell.buses[(bus, gate.net)].append(middle)
+        cell.gate_contacts(gates, body(group), y0, snap(own_contact_y), tap_y, below.get, above.get, group.name)
     return contact_y
 
 

@@ -4,7 +4,7 @@ The channel reads the current of a PVDF pyroelectric film and gives the ADC of a
 
 The film's current enters a wide-swing cascode mirror that attenuates it 50:1, and a matched replica leg removes the attenuated input bias. A two-stage OTA holds the summing node at vcm and integrates the small current into a 6 pF MIM capacitor in parallel with a pseudo-resistor of eight series cells, about 200 MOhm in all. Each cell is a pair of weak-inversion PMOS path devices whose gates a source follower holds a fixed VSG above their shared source, so the cell conducts Ix tanh(V/2UT) and the chain gives R = 16 UT/Ix. A PMOS source follower of 80 nA drives the ADC, a static 10 pF or a sampling capacitor. Every current comes from one 100 nA reference, so the transimpedance follows UT and rises with temperature, as the cold and hot corners of the table show.
 
-Three blocks are drawn: the attenuator as a common-centroid array of 204 equal units with a ring of dummies, the pseudo-resistor cell (used eight times) and the feedback capacitor as a 2 x 2 array of MIM plates. Every figure below is simulated with their extracted netlists. The other blocks are transistor schematics with junction areas and estimated wire loads.
+Every leaf is drawn: the attenuator as a common-centroid array of 204 equal units with a ring of dummies, the pseudo-resistor cell (used eight times), the feedback capacitor as a 2 x 2 array of MIM plates, the OTA with its input pair as an ABBA quad, the bias block as rows of units under its pbias plates, the cancel mirror, the buffer and the test multiplexer. Every figure below is simulated with their extracted netlists. The channel is delivered as one hard macro, whose own extraction gives the transimpedance at tt.
 
 ## Pins
 
@@ -16,7 +16,23 @@ Three blocks are drawn: the attenuator as a common-centroid array of 204 equal u
 | sens | input | about 0.6 V | sensor pad, the film returns to vss |
 | tin | input | about 0.6 V in test mode | tester-forced current |
 | test | input | 0 or vdd | high selects test mode, a weak pull-down holds normal mode |
-| out | output | quiescent 0.55 V to 1.22 V over the corners, 0.30 V to 1.38 V over a full-scale sine (Output levels) | to the ADC |
+| out | output | quiescent 0.57 V to 1.24 V over the corners, 0.34 V to 1.42 V over a full-scale sine (Output levels) | to the ADC |
+
+## Hard macro
+
+pyro_channel is delivered as build/gds/pyro_channel.gds with its abstract build/gds/pyro_channel.lef, both written by `make layout`. The outline is 576.8 um x 371.2 um (0.214 mm2). Every pin is a 2 um piece of a met3 track at the right edge. The LEF obstructs li1 to met4 over the outline, with met3 cleared 0.3 um round the pins, so met5 is free over the macro.
+
+| pin | side | metal | y (um) |
+|---|---|---|---|
+| sens | right | met3 | 58.96 to 59.46 |
+| tin | right | met3 | 60.46 to 60.96 |
+| test | right | met3 | 61.96 to 62.46 |
+| out | right | met3 | 63.46 to 63.96 |
+| vdd | right | met3 | 64.96 to 65.96 |
+| vss | right | met3 | 74.96 to 75.96 |
+| iref | right | met3 | 84.46 to 84.96 |
+
+`signoff run signoff/macro.toml` judges the macro as one cell (DRC, LVS of the whole channel, extraction and LEF). The extraction puts 127.8 fF of wiring on sum, against a budget of 0.3 pF. The figures in this datasheet come from the extracted leaves. The 31 fF that the wiring between leaves adds to sum is in no bench but the macro's transimpedance at tt, which reads 3.90 MOhm.
 
 ## Operating conditions
 

@@ -335,7 +335,7 @@ The first drawn OTA failed LVS with 16 nets in the layout against 15 in the sche
 The OTA's own bench first read 36.1, 41.1 and 30.1 degrees of phase margin at tt, ss_cold and ff_hot (extracted, 37.2 to 31.2 degrees on the schematic), against 45 degrees, while the channel's stability bench read 61.5 to 77.7 degrees at unity feedback.
 
 - Cause: the bench held Cf's top plate, sum, by 1 uF to vss, so the full 6 pF loaded out and the output stage's pole fell near 20 kHz, under the 26 kHz crossing. At unity feedback the OTA's inverting input is out, and sum is held only by its own capacitance and by the chain, so Cf loads out through sum's few hundred femtofarads.
-- Fix: the bench gives sum 0.15 pF (the extracted wiring of the array's output, the first cell, the OTA's input and the cancel mirror, the wiring between the blocks and the junctions) and the chain's 200 MOhm back to out. It reads 71.0, 78.0 and 62.3 degrees (`signoff run signoff/ota.toml`), as the channel's own bench does.
+- Fix: the bench gives sum 0.15 pF (the extracted wiring of the array's output, the first cell, the OTA's input and the cancel mirror, the wiring between the blocks and the junctions) and the chain's 200 MOhm back to out. It reads 70.8, 77.7 and 61.9 degrees (`signoff run signoff/ota.toml` in the clean-clone CI run of 35b277e), as the channel's own bench does.
 - A load of 6 pF straight to ground on ota_out would leave the OTA with 30 degrees at ff_hot. Schematic scans with 20 to 28 zero-resistor segments of 250 um gave 45.6 to 51.4 degrees there. No load of that kind is on ota_out in the channel.
 
 ## Input bias currents 4.3 nA apart in mismatch

@@ -55,11 +55,11 @@ The ota bench closes the OTA at unity feedback through a Middlebrook probe (a 0 
 
 | corner | vcm | phase margin | crossing | limit |
 |---|---|---|---|---|
-| tt | 0.700 V | 71.0 deg | 27.1 kHz | at least 45 deg |
-| ss_cold | 0.771 V | 78.0 deg | 25.6 kHz | at least 45 deg |
-| ff_hot | 0.598 V | 62.3 deg | 28.0 kHz | at least 45 deg |
+| tt | 0.700 V | 70.8 deg | 27.1 kHz | at least 45 deg |
+| ss_cold | 0.771 V | 77.7 deg | 25.6 kHz | at least 45 deg |
+| ff_hot | 0.598 V | 61.9 deg | 28.0 kHz | at least 45 deg |
 
-These come from `signoff run signoff/ota.toml`, which passes. The channel's stability bench reads 61.5 to 77.7 degrees at unity feedback over the six corners. A bench that held sum at an AC ground put all 6 pF of Cf on out and read 30.1 degrees at ff_hot (doc/failures.md). No such load is on ota_out in the channel, but an integrator who loads ota_out directly should know it.
+These come from `signoff run signoff/ota.toml` in the clean-clone CI run of 35b277e, which passes. The crossings are from the same bench before the bias block's plates went to eight. The channel's stability bench reads 61.5 to 77.7 degrees at unity feedback over the six corners. A bench that held sum at an AC ground put all 6 pF of Cf on out and read 30.1 degrees at ff_hot (doc/failures.md). No such load is on ota_out in the channel, but an integrator who loads ota_out directly should know it.
 
 ## Channel with the OTA extracted
 
