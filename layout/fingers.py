@@ -62,6 +62,17 @@ def group_gap(left, right):
     return NWELL_ENCLOSURE + SUBSTRATE_SPACE
 
 
+def row_places(groups, x, gap=group_gap):
+    """Each group of a row with the x of its first diffusion, the groups kept their spacing apart from x on."""
+    places = []
+    for index, group in enumerate(groups):
+        if index:
+            x += gap(groups[index - 1], group)
+        places.append((group, snap(x)))
+        x += group_width(group)
+    return places
+
+
 def row_fingers(group, x):
     """Every gate of a group as (island, index, gate, left edge, right edge), and every diffusion as (net, centre, height)."""
     gates, diffusions = [], []
@@ -116,6 +127,7 @@ class Cell:
     def __init__(self, name):
         self.draw = Drawing(name)
         self.buses = collections.defaultdict(list)  # (y, net, tag) -> x of every connection
+        self.taps = []                              # (net, y, x0, x1) of the row scripts' tap buses
 
     def box(self, layer, x0, y0, x1, y1):
         self.draw.box(layer, snap(x0), snap(y0), snap(x1), snap(y1))
@@ -153,6 +165,14 @@ class Cell:
                 self.mcon(position + LI_HALF, tap_y)
             position += LICON_PITCH
             count += 1
+
+    def tap_bus(self, net, x0, x1, tap_y):
+        """A tap strip's met1, joined to the strip before it where that one lies on the same net and height."""
+        strip = x0
+        if self.taps and self.taps[-1][:2] == (net, tap_y):
+            strip = self.taps.pop()[2]
+        self.box("met1", strip, tap_y - BUS_HALF, x1, tap_y + BUS_HALF)
+        self.taps.append((net, tap_y, strip, x1))
 
     def tap_strip(self, x0, x1, tap_y, p_type):
         """A group's tap strip with its implant and li, and its contacts."""

@@ -7,7 +7,7 @@ import gdstk
 from sky130 import DIFF_TO_NWELL, MIM_SPACE, NPC_CONTACT, NWELL_ENCLOSURE, NWELL_SPACE, VIA1, VIA2, VIA3, command_line
 from fingers import Cell as RowCell
 from fingers import (BUS_FIRST, BUS_HALF, BUS_PITCH, BUS_SPACE, GATE_CONTACT, LI_HALF, OVER_WIDTH, TAP_HALF, body,
-                     group_gap, group_height, group_width, levels, snap, row_fingers as fingers)
+                     group_gap, group_height, group_width, levels, row_places, snap, row_fingers as fingers)
 
 Gate = collections.namedtuple("Gate", "net w l down", defaults=[False])  # down: contacted below the diffusion
 Island = collections.namedtuple("Island", "nets gates")
@@ -203,14 +203,7 @@ def placement():
             y = row_top(previous, previous_y) + ROW_CLEARANCE + row_under(row)
             if wells:
                 y = max(y, well_top(previous, previous_y) + NWELL_SPACE + row_under(row))
-        x = rows_left
-        groups = []
-        for index, group in enumerate(row.groups):
-            if index:
-                x += group_gap(row.groups[index - 1], group)
-            groups.append((group, snap(x)))
-            x += group_width(group)
-        placed.append((row, snap(y), groups))
+        placed.append((row, snap(y), row_places(row.groups, rows_left)))
     return placed
 
 

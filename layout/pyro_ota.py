@@ -6,8 +6,8 @@ import gdstk
 
 from sky130 import MIM_VIA_ENCLOSURE, NWELL_ENCLOSURE, VIA1, VIA2, VIA3, command_line
 from fingers import Cell as RowCell
-from fingers import (BUS_FIRST, BUS_HALF, BUS_PITCH, BUS_SPACE, GATE_CONTACT, LI_HALF, TAP_HALF, body, group_gap,
-                     group_width, island, snap, row_fingers as fingers)
+from fingers import (BUS_FIRST, BUS_HALF, BUS_PITCH, BUS_SPACE, GATE_CONTACT, LI_HALF, TAP_HALF, body, group_width,
+                     island, row_places, snap, row_fingers as fingers)
 
 Gate = collections.namedtuple("Gate", "net w l down", defaults=[False])  # down: contacted below the diffusion
 Island = collections.namedtuple("Island", "nets gates")
@@ -118,14 +118,7 @@ def row_y():
 
 def placement():
     """Every group as (group, x of its first diffusion)."""
-    x = LEFT
-    placed = []
-    for index, group in enumerate(GROUPS):
-        if index:
-            x += group_gap(GROUPS[index - 1], group)
-        placed.append((group, snap(x)))
-        x += group_width(group)
-    return placed
+    return row_places(GROUPS, LEFT)
 
 
 def level_y():
@@ -157,7 +150,6 @@ class Cell(RowCell):
 
     def __init__(self, name):
         super().__init__(name)
-        self.taps = []                              # (net, y, x0, x1)
         self.wells = []                             # (net, x0, y0, x1, y1)
 
     def marker(self, layer, x0, y0, x1, y1):
@@ -186,12 +178,8 @@ def draw_row(cell):
 
         # tap strip, its li and its met1
         cell.tap_strip(x0, x1, tap_y, p_type)
-        strip = x0
-        if cell.taps and cell.taps[-1][:2] == (body(group), tap_y):
-            strip = cell.taps.pop()[2]
-        cell.box("met1", strip, tap_y - BUS_HALF, x1, tap_y + BUS_HALF)
+        cell.tap_bus(body(group), x0, x1, tap_y)
         cell.tap_licons(x0, x1, tap_y)
-        cell.taps.append((body(group), tap_y, strip, x1))
 
         # diffusion contacts and their way to the buses
         for net, centre, diffusion_height in diffusions:

@@ -7,7 +7,7 @@ import gdstk
 from sky130 import NPC_CONTACT, NWELL_ENCLOSURE, NWELL_SPACE, VIA1, VIA2, VIA3, command_line
 from fingers import Cell as RowCell
 from fingers import (BUS_FIRST, BUS_HALF, BUS_PITCH, BUS_SPACE, GATE_CONTACT, LI_HALF, OVER_WIDTH, TAP_HALF, body,
-                     group_gap, group_width, island, levels, snap, row_fingers as fingers)
+                     group_width, island, levels, row_places, snap, row_fingers as fingers)
 
 Gate = collections.namedtuple("Gate", "net w l down", defaults=[False])  # down: contacted below the diffusion
 Island = collections.namedtuple("Island", "nets gates")
@@ -145,14 +145,7 @@ def placement():
                 first = next(index for index, (other, *_) in enumerate(placed) if other.beside_hold)
                 floor = row_top(*placed[first - 1][:2]) + HOLD_CLEARANCE
                 y = max(y, floor + HOLD_SIDE + HOLD_CLEARANCE + (y - row_bottom(row, y)))
-        x = LEFT
-        groups = []
-        for index, group in enumerate(row.groups):
-            if index:
-                x += group_gap(row.groups[index - 1], group)
-            groups.append((group, snap(x)))
-            x += group_width(group)
-        placed.append((row, snap(y), groups))
+        placed.append((row, snap(y), row_places(row.groups, LEFT)))
     return placed
 
 
@@ -161,7 +154,6 @@ class Cell(RowCell):
 
     def __init__(self, name):
         super().__init__(name)
-        self.taps = []                              # (net, y, x0, x1)
         self.wells = []                             # (net, x0, y0, x1, y1)
 
 
@@ -209,12 +201,8 @@ def draw_row(cell, row, y0, groups):
 
         # tap strip, its li and its met1 bus
         cell.tap_strip(x0, x1, tap_y, p_type)
-        strip = x0
-        if cell.taps and cell.taps[-1][:2] == (body(group), tap_y):
-            strip = cell.taps.pop()[2]
-        cell.box("met1", strip, tap_y - BUS_HALF, x1, tap_y + BUS_HALF)
+        cell.tap_bus(body(group), x0, x1, tap_y)
         cell.tap_licons(x0, x1, tap_y)
-        cell.taps.append((body(group), tap_y, strip, x1))
 
         # diffusion contacts and their way to the buses
         for net, centre, diffusion_height in diffusions:

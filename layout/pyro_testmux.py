@@ -1,7 +1,7 @@
 """Draws pyro_testmux, the test-mode switches, their mode inverters and the input floor clamp in one row, and writes its GDS."""
 
-from fingers import (IMPLANT_ENCLOSURE, LI_HALF, NWELL_ENCLOSURE, TAP_HALF, Cell, Gate, Group, extent, fingers,
-                     group_height, group_width, island, snap, tap_offset)
+from fingers import (IMPLANT_ENCLOSURE, NWELL_ENCLOSURE, TAP_HALF, Cell, Gate, Group, extent, fingers,
+                     group_height, group_width, island, row_places, snap, tap_offset)
 from sky130 import command_line
 
 # DEVICES, one finger each
@@ -59,13 +59,7 @@ def gap(left, right):
 
 def placement():
     """Each group with the x of its first diffusion."""
-    placed, x = [], LEFT
-    for index, group in enumerate(GROUPS):
-        if index:
-            x += gap(GROUPS[index - 1], group)
-        placed.append((group, snap(x)))
-        x += group_width(group)
-    return placed
+    return row_places(GROUPS, LEFT, gap)
 
 
 def strips(name):
