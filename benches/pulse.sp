@@ -29,7 +29,8 @@ if abs(v(xlarge.xdut.ota_out) - v(xlarge.xdut.vcm)) > 0.1
   echo "Error: the 50 nA channel is not in the working state"
 end
 
-tran 20u 60m 0 100u
+* A step of up to 200 us gives the peaks of a 100 us step to four digits at tt and fs_hot.
+tran 20u 60m 0 200u
 wrdata pulse.data v(out_small) v(out_large)
 meas tran base_small avg v(out_small) from=8m to=10m
 meas tran base_large avg v(out_large) from=8m to=10m

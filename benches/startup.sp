@@ -36,16 +36,18 @@ let level = v(out)
 wrdata level.data level
 
 * OTA OUTPUT HELD AT EITHER RAIL
+* A step of up to 200 us moves settle_ms by under 0.11 ms against 100 us at tt, ss_cold, ff_hot and sf_cold,
+* for 38 % less processor time.
 alterparam hold_low=1
 reset
-tran 50u 150m 0 100u
+tran 50u 150m 0 200u
 let out_low = v(out)
 wrdata startup_low.data out_low
 
 alterparam hold_low=0
 alterparam hold_high=1
 reset
-tran 50u 150m 0 100u
+tran 50u 150m 0 200u
 let out_high = v(out)
 wrdata startup_high.data out_high
 
@@ -54,19 +56,19 @@ wrdata startup_high.data out_high
 alterparam hold_high=0
 alterparam start=0
 reset
-tran 50u 150m 0 100u
+tran 50u 150m 0 200u
 let out_ramp = v(out)
 wrdata startup_ramp.data out_ramp
 
 alterparam rise=1m
 reset
-tran 50u 150m 0 100u
+tran 50u 150m 0 200u
 let out_ramp_1m = v(out)
 wrdata startup_ramp_1m.data out_ramp_1m
 
 alterparam rise=20m
 reset
-tran 50u 150m 0 100u
+tran 50u 150m 0 200u
 let out_ramp_20m = v(out)
 wrdata startup_ramp_20m.data out_ramp_20m
 

@@ -361,7 +361,8 @@ load s, y and m with 37 fF to 122 fF each (doc/prcell_layout.md). The capacitor 
 inside the 0.3 pF budget (doc/feedback_capacitor_layout.md). The kit's sky130A.lydrc deck, which signoff
 does not run, was run once on the cell outside CI: its capm.10 rule moved the hold capacitor off the
 devices, and six licon.12 items remain that we read as the deck's coarse test. The planted Cf fault
-now patches the capacitor's schematic and layout script alike and is still caught by model_band_edge.
+now patches the capacitor's schematic and layout script alike. It was caught by model_band_edge and is
+now judged by passband_flatness, the cheaper ac bench, which it fails at every corner.
 
 The same CI run, on a clean clone with an empty HOME and no other work on the machine, took 9390
 CPU-s and 1396 s on 8 cores, inside the budget of 10,000 CPU-s and 30 minutes (doc/ci_cost.md). The

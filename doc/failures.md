@@ -306,7 +306,7 @@ With the drawn cell extracted, the supply_step row read 2.93 mV to 3.16 mV at th
   - startup still within 13.4 ms to 19.0 ms at tt, sf_cold and ss_cold against 50 ms (`signoff sim signoff/pyro.toml startup --corner tt,sf_cold,ss_cold --samples 0`), with pbias and rout now starting up through their plates.
 - Limits of the fix:
   - Ideal capacitors of 20 pF and 8 pF gave no less than 1.41 mV at fs_hot. The rest is the schematic's own 1.27 mV, which a slow drift of the cells' shift loop sets hundreds of microseconds after the step.
-  - The kit's Magic rules give poly and metal their capacitance to the substrate with no n-well named below them (`defaultareacap allm1 metal1 25.78`). The vdd well now stretched under the source row's pbias bus therefore does not show in the extraction: pbias keeps 10.6 fF to vss in each extracted cell.
+  - The vdd well stretched under the source row's pbias bus did not lower pbias's 10.6 fF to vss in each extracted cell, and where that capacitance lies in the cell was not traced further. The bias block's own wells over its pbias buses did lower its pbias line's capacitance to vss ("Supply step of 1.78 mV with the bias block drawn").
 - With the OTA, the buffer, the test mux and the cancel mirror drawn and extracted as well, the row read 1.69 mV at ss_hot (`signoff sim signoff/pyro.toml rejection --corner ss_hot,fs_hot,tt --samples 0`). The bias block drawn with its five plates read 1.64 mV at ss_hot on its own. Ideal capacitors on copies of the deck gave 1.57 mV with 5 pF more on pbias alone and 1.36 mV with 6 pF more on pbias and 2 pF more on rout, since the two lines' lags add. The bias block now has eight plates (16 pF) and the cancel mirror three (6 pF). With every leaf extracted and the bias block's plates in two rows of four, the row reads 1.28 mV to 1.49 mV over the six corners (`signoff sim signoff/pyro.toml rejection --corner tt,ss_hot,fs_hot,ff_hot,ss_cold,sf_cold --samples 0`), 25.4 % margin at ss_hot.
 
 ## Buffer follower too far from a tap

@@ -39,7 +39,7 @@ The cf bench holds both plates at 0.45 vdd, near where sum and ota_out rest, dri
 
 ## Planted fault
 
-tests/faults/cf_plate_length.patch gives the fourth plate a length of 272 um in the schematic and the layout script alike, so LVS still matches and the extracted Cf is 19.3 pF at tt. In the faults check of the clean-clone CI run of commit c06071f the channel's model bench then finds its upper 3 dB edge at 42.4 to 46.4 Hz over the six corners, under the 50 Hz of model_band_edge.
+tests/faults/cf_plate_length.patch gives the fourth plate a length of 272 um in the schematic and the layout script alike, so LVS still matches and the extracted Cf is 19.3 pF at tt. In the faults check of the clean-clone CI run of commit c06071f the channel's model bench then found its upper 3 dB edge at 42.4 to 46.4 Hz over the six corners, under the 50 Hz of model_band_edge. The fault is now judged by passband_flatness, whose ac bench costs a fifth of the model bench. With every leaf extracted, the fault's departure over 2 Hz to 50 Hz is 3.36 dB to 3.82 dB over the six corners against 3 dB (`signoff sim signoff/pyro.toml ac --corner tt,ss_cold,ff_hot,fs_hot,ss_hot,sf_cold --samples 0` on a copy with the patch applied).
 
 ![Feedback capacitor](img/cf_layout.png)
 
