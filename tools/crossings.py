@@ -90,8 +90,7 @@ def table(log, config, command):
 
     lines = ["# Crossings", "",
              "The shortest benches ran once at every crossing of process, supply and temperature, and at the "
-             "two cases of passives against transistors, with the extracted attenuator array and the other "
-             "blocks on the schematic. Passives are high at 0 C and low at 70 C except in the two `rc` cases. "
+             "two cases of passives against transistors, with every leaf of the channel extracted. Passives are high at 0 C and low at 70 C except in the two `rc` cases. "
              f"The table is written by tools/crossings.py from the run of `{command}`.", "",
              "The corners fs_hot and ss_hot of signoff/pyro.toml repeat the crossings of the first cut's lowest and "
              "highest transimpedance (2.506 MOhm at fs, 1.98 V, 70 C and 5.06 MOhm at ss, 1.62 V, 70 C), and "

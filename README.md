@@ -67,7 +67,7 @@ Generated from `build/signoff/pyro/spec/values.csv` with `signoff/pyro.toml` at 
 
 Two figures are not rows. The supply current at the other five corners is 0.553 to 0.592 uA (`signoff sim signoff/pyro.toml supply --corner ss_cold,ff_hot,fs_hot,ss_hot,sf_cold --samples 0`). The output's quiescent level and its extremes over the full-scale sine at every corner are in the datasheet's output levels, which `make datasheet` writes from the pulse and thd benches of the same run: the quiescent level lies between 0.570 V at fs_hot and 1.244 V at sf_cold.
 
-The offset row runs 30 fixed-seed mismatch samples at the three locked corners, and the gain and THD rows run 30 at every corner. The thd bench also prints the least and greatest output over the full-scale sine (`out_min_v`, `out_max_v`), so the swing's room to both rails is shown at every corner. doc/crossings.md gives the shortest benches at every crossing of the ranges with the extracted array, and doc/mismatch.md the mismatch records. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+The offset row runs 30 fixed-seed mismatch samples at the three locked corners, and the gain and THD rows run 30 at every corner. The thd bench also prints the least and greatest output over the full-scale sine (`out_min_v`, `out_max_v`), so the swing's room to both rails is shown at every corner. doc/crossings.md gives the shortest benches at every crossing of the ranges with every leaf extracted, and doc/mismatch.md the mismatch records. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 Every row holds in the run above, and four keep less than a quarter of their limit as margin. The output shift from a 100 mV supply step reads 1.31 mV to 1.52 mV against 2 mV, 24 % margin at ss_hot. It failed at 2.93 mV to 3.16 mV once the pseudo-resistor cells were simulated extracted, until pbias and the cancel mirror's gate were decoupled to vdd (doc/failures.md). The supply rejection at 1 kHz keeps 20 % (36.0 dB at fs_hot against 30 dB). The stretch supply row keeps 4.9 % (0.571 uA against 0.6 uA), because the buffer's repair added 59 nA. The feedback capacitor's own row reads 6.74 pF at ss_cold against its 6.9 pF limit, because the kit's MIM corners are 11 % either way inside the row's 15 %. The lowest transimpedance in mismatch is 3.35 MOhm at sf_cold, 34 % above the 2.5 MOhm limit, and the least VSD in the cells' translinear loops is 160 mV at fs_hot against 118 mV. The mismatch samples are drawn device by device, so the added plates changed which values each sample draws: the transimpedance spread reads 0.0293 of its mean at tt, where the run of c06071f read 0.0251.
 
@@ -77,7 +77,7 @@ Each drawn block has its own configuration of kind analog, which checks DRC, LVS
 
 ## Model, tester and datasheet
 
-`model/channel.py` is a behavioural model of the channel in numpy and scipy, written as the equations of its blocks. The model bench (`model/characterise.py`) fits its parameters at each corner from block simulations through signoff's netlists, with the extracted array, and simulates the channel's .ac and .noise in the same run, so the model's 10 Hz transimpedance is held within 5 % of the transistors at every corner. The model alone gives the minimum detectable current over a 10 s pulse train (doc/mdc.md, from `make mdc`), and the THD, linearity and noise curves of the datasheet. `model/tester.py` is the production tester's procedure, which reduces a four-tone capture of `out` in test mode to the 10 Hz gain, the band edges and the output offset. The capture bench (`model/capture.py`) runs it on a simulated capture and holds its gain within 2 % of the .ac at tt. doc/model.md gives the equations, the parameter extraction and the procedure, and doc/datasheet.md is the channel's datasheet.
+`model/channel.py` is a behavioural model of the channel in numpy and scipy, written as the equations of its blocks. The model bench (`model/characterise.py`) fits its parameters at each corner from block simulations through signoff's netlists, with every leaf extracted, and simulates the channel's .ac and .noise in the same run, so the model's 10 Hz transimpedance is held within 5 % of the transistors at every corner. The model alone gives the minimum detectable current over a 10 s pulse train (doc/mdc.md, from `make mdc`), and the THD, linearity and noise curves of the datasheet. `model/tester.py` is the production tester's procedure, which reduces a four-tone capture of `out` in test mode to the 10 Hz gain, the band edges and the output offset. The capture bench (`model/capture.py`) runs it on a simulated capture and holds its gain within 2 % of the .ac at tt. doc/model.md gives the equations, the parameter extraction and the procedure, and doc/datasheet.md is the channel's datasheet.
 
 With ngspice and the PDK alone, one bench runs at tt from the `benches` folder:
 
@@ -94,7 +94,7 @@ These commands serve the project:
 - `make test` runs the project's own tests, draws every drawn block, runs `signoff run` on each leaf's own configuration (`signoff/atten.toml`, `prcell`, `cf`, `cancel`, `buffer`, `testmux`, `ota` and `bias`), then on the macro's (`signoff/macro.toml`) and then on `signoff/pyro.toml`, and prints every verdict and `signoff/pending`. The channel's verdict is the last line, and the target fails if any run fails.
 - `make datasheet` writes the results table into `doc/datasheet.md` and this file, and the datasheet's curves into `doc/img`, from a finished run (`RUN`, by default `build/signoff/pyro`). `make mdc` writes doc/mdc.md from the same run's model parameters.
 - `make ci-cost` writes `doc/ci_cost.md`, the processor time of every bench run of the last `make test` and of the whole CI run that `.ci/run` recorded in `build/ci_time.txt`.
-- `make crossings`, outside CI, runs the shortest benches once at every crossing of process, supply and temperature from `signoff/crossings.toml`, and writes `doc/crossings.md`. It took 20 minutes on 8 cores with the rejection, entry and sampling benches.
+- `make crossings`, outside CI, runs the shortest benches once at every crossing of process, supply and temperature from `signoff/crossings.toml`, and writes `doc/crossings.md`. It took 25 minutes and about 11,100 CPU-s on 8 cores at commit ee00e51, with every leaf extracted and none of the 18 crossings within 10 % of a limit.
 
 The Makefile keeps the project's Python packages (pinned in `requirements.txt`) in a virtual environment under `build/venv`, because a distribution's own Python may refuse pip, and the benches' post commands run that environment's Python. `.ci/run` installs make, patch and python3-venv where they are missing, adds numpy to the Python under /opt/eda where signoff's own checks lack it, and calls `make sim` and `make test`. It prints the run's processor time and wall time and records both in `build/ci_time.txt`. The clean-clone CI run of commit bcb1338, with an empty HOME and no other work on the machine, took 9390 CPU-s and 1396 s on 8 cores (doc/ci_cost.md), inside the project's budget of 10,000 CPU-s and 30 minutes.
 
