@@ -305,7 +305,8 @@ included, simulates the extracted array, eight extracted cells and the extracted
 on the cell's or the capacitor's schematic any more. The cell's schematic and the bias block's are
 written finger by finger, because a cell of separate fingers fed from a bias block of many-finger
 devices read 2.11 MOhm at sf_cold (doc/failures.md), so ``split_fingers`` has left signoff/pending.
-The figures below come from the clean-clone CI run of commit bcb1338.
+The figures below come from the clean-clone CI run of commit bcb1338, and those in brackets from the
+run of bdef97b with every leaf drawn.
 
 .. list-table::
    :header-rows: 1
@@ -324,29 +325,29 @@ The figures below come from the clean-clone CI run of commit bcb1338.
      - 5.1 to 6.9 pF
      - 2.3 %, the kit's MIM corner (11 %) inside the row's 15 %
    * - transimpedance_mismatch
-     - 3.35 MOhm at sf_cold
+     - 3.35 MOhm at sf_cold (3.37)
      - 2.5 to 6.5 MOhm
      - 34 %, above the plan's 3.2 MOhm (it was 2.98 MOhm)
    * - thd_mismatch
-     - 3.25 % at sf_cold
+     - 3.25 % at sf_cold (3.34)
      - 5 %
-     - 35 %
+     - 35 % (33 %)
    * - loop_saturation
      - 160 mV at fs_hot
      - 118 mV
      - 36 %, with diode1 and the follower as series pairs (doc/failures.md)
    * - supply_step
-     - 1.52 mV at ss_hot
+     - 1.52 mV at ss_hot (1.49)
      - 2 mV
-     - 24 %, with pbias and rout decoupled to vdd (it failed at 3.16 mV)
+     - 24 % (25.5 %), with pbias and rout decoupled to vdd (it failed at 3.16 mV)
    * - supply_rejection_1khz
-     - 36.0 dB at fs_hot
+     - 36.0 dB at fs_hot (36.5)
      - 30 dB
-     - 20 % (33.7 dB before the decoupling)
+     - 20 % (22 %; 33.7 dB before the decoupling)
    * - supply_current_low (stretch)
-     - 0.571 uA at tt
+     - 0.571 uA at tt (0.573)
      - 0.6 uA
-     - 4.9 %
+     - 4.9 % (4.5 %)
 
 With the cells extracted, the supply-step row failed at every corner. The pbias line and the cancel
 mirror's gate are gate voltages referred to vdd and fed by diodes of 1.3 uS and 44 nS. Their
@@ -367,16 +368,16 @@ now judged by passband_flatness, the cheaper ac bench, which it fails at every c
 The same CI run, on a clean clone with an empty HOME and no other work on the machine, took 9390
 CPU-s and 1396 s on 8 cores, inside the budget of 10,000 CPU-s and 30 minutes (doc/ci_cost.md). The
 sparse solver in every deck but the noise decks, a 200 us step in the thd bench and the model rig's
-sweep in a deck of its own pay for the extraction.
-Every leaf drawn and the channel macro
---------------------------------------
+sweep in a deck of its own pay for the extraction. With every leaf and the macro added, a run of
+35b277e took 10065 CPU-s, so the startup and pulse benches went to a 200 us step and the Cf fault to the
+ac bench, with the same figures. The run of bdef97b took 8909 CPU-s and 1334 s.
 
 The OTA, the bias block, the cancel mirror, the buffer and the test multiplexer are now drawn as well,
 each with its own configuration and one row on that block alone, and signoff/pyro.toml gives every leaf
 its layout, so no channel figure runs on a schematic or a wire-load estimate any more. The channel is
 assembled as one hard macro, ``layout/pyro_channel.py``, with its LEF, and ``signoff/macro.toml``
 judges it as one cell: DRC, LVS of the whole channel, extraction, the LEF, a planted slip in the
-assembly script, and three rows. The figures come from the clean-clone CI run of commit 35b277e.
+assembly script, and three rows. The figures come from the clean-clone CI run of commit bdef97b.
 
 .. list-table::
    :header-rows: 1
@@ -437,3 +438,8 @@ unity feedback. A bench that held sum at an AC ground read 30 degrees at ff_hot 
 The cancel mirror's pair lies about a shared source between dummies rather than interdigitated, since
 each device is one finger. The planted slip crosses the OTA's inputs in the assembly script, because a
 reversed chain is the same circuit and LVS cannot see it.
+
+The transimpedance spread over 30 samples at tt reads 0.0325 of the mean in the run of bdef97b against
+0.04, a margin of 19 %. It read 0.0251 and 0.0293 in the runs of c06071f and bcb1338. The kit draws
+mismatch device by device, so each device added to a leaf changes which values every sample draws, and
+part of that rise is a new draw rather than a new circuit. It was not separated further.

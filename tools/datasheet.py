@@ -20,7 +20,7 @@ END = "<!-- end of results -->"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"^(?P<corner>[^\s,]+)(?: \w+=[^\s,]+)*(?: sample (?P<sample>\d+))?(?:, (?P<statistic>\S+) of \d+ samples)?$")
 DRAWN = {"pyro_atten": "attenuator array", "pyro_prcell": "pseudo-resistor cells", "pyro_cf": "feedback capacitor"}
-NETLISTS = {"layout": "extracted layouts", "configured": "configured netlists"}
+NETLISTS = {"layout": "extracted layouts", "configured": "the extracted layout of every leaf"}
 
 # SHORT LABELS
 # The unit of the row is added in parentheses, and {samples} is the row's sample count.

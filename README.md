@@ -22,54 +22,54 @@ Every leaf of the channel is drawn (the attenuator array, the pseudo-resistor ce
 | figure | limit | tt | ss_cold | ff_hot | fs_hot | ss_hot | sf_cold |
 |---|---|---|---|---|---|---|---|
 | transimpedance at 10 Hz (MOhm) | 2.5 to 6.5 | 3.90 | 3.62 | 4.24 | 4.24 | 4.15 | 3.56 |
-| departure over 2 Hz to 50 Hz (dB) | at most 3 | 0.539 | 0.583 | 0.501 | 0.501 | 0.480 | 0.566 |
-| THD at 50 nA peak, 10 Hz (%) | at most 5 | 1.98 | 1.98 | 1.93 | 1.92 | 1.82 | 2.29 |
-| input noise, 2 Hz to 50 Hz (pA rms) | at most 60 | 29.0 | 29.9 | 28.4 | 28.6 | 28.5 | 29.6 |
-| output offset, worst of 30 samples (mV) | at most 60 | 30.8 | 30.6 | 31.7 |  |  |  |
-| test-mode transimpedance against sensor path (%) | at most 3 | 0.000616 | 0.000553 | 0.000731 | 0.000755 | 0.000796 | 0.000534 |
-| supply current with the reference (uA) | at most 1.1 at tt | 0.571 |  |  |  |  |  |
-| model against transistors (%) | at most 5 | 0.483 | 0.525 | 0.326 | 0.339 | 0.163 | 0.861 |
+| departure over 2 Hz to 50 Hz (dB) | at most 3 | 0.539 | 0.583 | 0.500 | 0.500 | 0.480 | 0.566 |
+| THD at 50 nA peak, 10 Hz (%) | at most 5 | 1.99 | 1.98 | 1.93 | 1.92 | 1.82 | 2.30 |
+| input noise, 2 Hz to 50 Hz (pA rms) | at most 60 | 27.7 | 28.4 | 27.1 | 27.3 | 27.2 | 28.1 |
+| output offset, worst of 30 samples (mV) | at most 60 | 27.8 | 27.4 | 28.8 |  |  |  |
+| test-mode transimpedance against sensor path (%) | at most 3 | 0.000616 | 0.000553 | 0.000731 | 0.000732 | 0.000772 | 0.000534 |
+| supply current with the reference (uA) | at most 1.1 at tt | 0.573 |  |  |  |  |  |
+| model against transistors (%) | at most 5 | 0.371 | 0.525 | 0.326 | 0.339 | 0.163 | 0.860 |
 | 2 nA pulse, peak output over peak current (MOhm) | 3.4 to 4.6 at tt | 3.90 |  |  |  |  |  |
 | 50 nA pulse, peak output over peak current (MOhm) | 2.5 to 6.5 | 4.14 | 3.84 | 4.47 | 4.47 | 4.36 | 3.59 |
-| phase margin at unity feedback (deg) | at least 45 | 70.6 | 76.8 | 63.0 | 62.6 | 61.5 | 77.7 |
-| phase margin of the transimpedance loop (deg) | at least 45 | 74.0 | 79.6 | 67.0 | 66.8 | 65.7 | 80.6 |
-| start-up to within 10 mV, worst of five starts (ms) | at most 50 | 13.4 | 18.0 | 12.8 | 12.2 | 14.4 | 19.0 |
-| overload recovery, 20 ms after 200 nA (mV) | at most 20 (stretch) | 0.00101 | 0.00108 | 0.482 | 0.436 | 0.000535 | 0.00117 |
-| supply current with the reference (uA) | at most 0.6 at tt (stretch) | 0.571 |  |  |  |  |  |
-| least input level in a -200 nA overload (V) | at least -0.1 | -0.0254 | -0.0223 | -0.0295 | -0.0268 | -0.0297 | -0.0249 |
-| transimpedance in 30 mismatch samples (MOhm) | 2.5 to 6.5 | 3.69 to 4.19 | 3.41 to 3.92 | 4.03 to 4.51 | 4.03 to 4.51 | 3.94 to 4.41 | 3.35 to 3.85 |
-| transimpedance spread, sigma over mean | at most 0.04 at tt | 0.0293 |  |  |  |  |  |
-| THD in 30 mismatch samples, worst (%) | at most 5 | 3.08 | 3.17 | 3.04 | 2.99 | 2.80 | 3.25 |
-| least VSD in the cells' translinear loops (mV) | at least 118 | 188 | 179 | 202 | 160 | 224 | 173 |
-| step overshoot of the cells' drain-shift loop (%) | at most 20 | 3.67 | 1.73 | 7.09 | 3.69 | 6.02 | 1.44 |
-| output shift from a 50 nA sensor pulse in test mode (mV) | at most 2 | 3.41e-5 | 3.40e-5 | 9.83e-5 | 4.88e-5 | 5.52e-5 | 3.14e-5 |
+| phase margin at unity feedback (deg) | at least 45 | 70.0 | 76.2 | 62.4 | 62.1 | 60.9 | 77.1 |
+| phase margin of the transimpedance loop (deg) | at least 45 | 73.3 | 79.0 | 66.4 | 66.2 | 65.0 | 79.9 |
+| start-up to within 10 mV, worst of five starts (ms) | at most 50 | 16.6 | 17.8 | 14.3 | 13.9 | 15.0 | 17.3 |
+| overload recovery, 20 ms after 200 nA (mV) | at most 20 (stretch) | 0.00107 | 0.00102 | 0.487 | 0.440 | 0.000542 | 0.00120 |
+| supply current with the reference (uA) | at most 0.6 at tt (stretch) | 0.573 |  |  |  |  |  |
+| least input level in a -200 nA overload (V) | at least -0.1 | -0.0249 | -0.0224 | -0.0293 | -0.0263 | -0.0293 | -0.0247 |
+| transimpedance in 30 mismatch samples (MOhm) | 2.5 to 6.5 | 3.70 to 4.21 | 3.43 to 3.94 | 4.05 to 4.54 | 4.05 to 4.53 | 3.96 to 4.43 | 3.37 to 3.87 |
+| transimpedance spread, sigma over mean | at most 0.04 at tt | 0.0325 |  |  |  |  |  |
+| THD in 30 mismatch samples, worst (%) | at most 5 | 2.97 | 3.05 | 2.93 | 2.89 | 2.70 | 3.34 |
+| least VSD in the cells' translinear loops (mV) | at least 118 | 188 | 179 | 202 | 160 | 223 | 173 |
+| step overshoot of the cells' drain-shift loop (%) | at most 20 | 3.67 | 1.73 | 7.10 | 3.69 | 6.02 | 1.44 |
+| output shift from a 50 nA sensor pulse in test mode (mV) | at most 2 | 3.20e-5 | 3.39e-5 | 9.29e-5 | 3.70e-5 | 5.93e-5 | 3.55e-5 |
 | sensor pad, least level through test mode (V) | at least -0.1 | -0.000785 | -0.000853 | -0.000792 | -0.000872 | -0.00113 | -0.000761 |
 | sensor pad, greatest level above vdd (V) | at most 0.1 | -1.37 | -1.15 | -1.62 | -1.57 | -1.22 | -1.20 |
-| output 20 ms after the return from test mode (mV) | at most 20 | 1.50 | 1.39 | 2.10 | 2.06 | 1.59 | 1.36 |
-| output shift from a 100 mV supply step in 1 us (mV) | at most 2 | 1.36 | 1.35 | 1.45 | 1.51 | 1.52 | 1.31 |
-| supply rejection at 10 Hz (dB) | at least 40 | 55.6 | 53.3 | 56.5 | 56.7 | 55.1 | 52.2 |
-| supply rejection at 1 kHz (dB) | at least 30 | 38.4 | 40.4 | 36.1 | 36.0 | 36.3 | 39.9 |
-| settling into test mode, to within 2 mV (ms) | at most 20 | 0.341 | 0.361 | 0.345 | 0.515 | 0.356 | 0.255 |
-| 10 pF sampled at 1 kS/s, gain against static load (%) | at most 1 | 0.0161 | 0.0280 | 0.215 | 0.193 | 0.0241 | 0.251 |
-| 10 pF sampled at 1 kS/s, THD of the held samples (%) | at most 5 | 1.97 | 1.97 | 1.88 | 1.90 | 1.81 | 2.47 |
+| output 20 ms after the return from test mode (mV) | at most 20 | 1.50 | 1.39 | 2.10 | 2.06 | 1.59 | 1.37 |
+| output shift from a 100 mV supply step in 1 us (mV) | at most 2 | 1.37 | 1.29 | 1.45 | 1.48 | 1.49 | 1.28 |
+| supply rejection at 10 Hz (dB) | at least 40 | 55.5 | 53.3 | 56.2 | 56.3 | 54.9 | 52.2 |
+| supply rejection at 1 kHz (dB) | at least 30 | 39.0 | 41.0 | 36.6 | 36.5 | 36.8 | 40.5 |
+| settling into test mode, to within 2 mV (ms) | at most 20 | 0.341 | 0.362 | 0.345 | 0.515 | 0.410 | 0.260 |
+| 10 pF sampled at 1 kS/s, gain against static load (%) | at most 1 | 0.0163 | 0.0292 | 0.210 | 0.202 | 0.0264 | 0.269 |
+| 10 pF sampled at 1 kS/s, THD of the held samples (%) | at most 5 | 1.98 | 1.98 | 1.89 | 1.89 | 1.81 | 2.49 |
 | output resistance at 10 Hz (MOhm) | at most 1 | 0.535 | 0.508 | 0.575 | 0.578 | 0.581 | 0.504 |
 | transimpedance at 10 Hz with iref at 90 nA (MOhm) | 2.5 to 6.5 | 4.33 | 4.02 | 4.70 | 4.68 | 4.60 | 3.96 |
 | transimpedance at 10 Hz with iref at 110 nA (MOhm) | 2.5 to 6.5 | 3.55 | 3.29 | 3.87 | 3.87 | 3.77 | 3.23 |
 | model: transimpedance at 10 Hz (MOhm) | 2.5 to 6.5 | 3.91 | 3.64 | 4.25 | 4.25 | 4.15 | 3.59 |
-| model: upper 3 dB edge (Hz) | at least 50 | 136 | 130 | 141 | 141 | 145 | 132 |
+| model: upper 3 dB edge (Hz) | at least 50 | 136 | 130 | 142 | 142 | 145 | 132 |
 | model: THD at 50 nA peak, 10 Hz (%) | at most 5 | 1.81 | 1.84 | 1.61 | 1.60 | 1.57 | 1.25 |
-| model: input noise, 2 Hz to 50 Hz (pA rms) | at most 60 | 28.7 | 29.5 | 28.2 | 28.4 | 28.2 | 29.2 |
-| tester procedure's 10 Hz gain against .ac (%) | at most 2 at tt | 0.494 |  |  |  |  |  |
+| model: input noise, 2 Hz to 50 Hz (pA rms) | at most 60 | 27.3 | 27.8 | 26.8 | 27.0 | 26.9 | 27.6 |
+| tester procedure's 10 Hz gain against .ac (%) | at most 2 at tt | 0.495 |  |  |  |  |  |
 
-Generated from `build/signoff/pyro/spec/values.csv` with `signoff/pyro.toml` at commit bcb1338. The figures are simulated on the transistor netlists (schematic blocks, extracted attenuator array, pseudo-resistor cells and feedback capacitor).
+Generated from `build/signoff/pyro/spec/values.csv` with `signoff/pyro.toml` at commit bdef97b. The figures are simulated on the transistor netlists (the extracted layout of every leaf).
 
 <!-- end of results -->
 
-Two figures are not rows. The supply current at the other five corners is 0.553 to 0.592 uA (`signoff sim signoff/pyro.toml supply --corner ss_cold,ff_hot,fs_hot,ss_hot,sf_cold --samples 0`). The output's quiescent level and its extremes over the full-scale sine at every corner are in the datasheet's output levels, which `make datasheet` writes from the pulse and thd benches of the same run: the quiescent level lies between 0.570 V at fs_hot and 1.244 V at sf_cold.
+Two figures are not rows. The supply current at the other five corners is 0.564 to 0.586 uA at commit bdef97b (`signoff sim signoff/pyro.toml supply --corner ss_cold,ff_hot,fs_hot,ss_hot,sf_cold --samples 0`). The output's quiescent level and its extremes over the full-scale sine at every corner are in the datasheet's output levels, which `make datasheet` writes from the pulse and thd benches of the same run: the quiescent level lies between 0.570 V at fs_hot and 1.244 V at sf_cold.
 
 The offset row runs 30 fixed-seed mismatch samples at the three locked corners, and the gain and THD rows run 30 at every corner. The thd bench also prints the least and greatest output over the full-scale sine (`out_min_v`, `out_max_v`), so the swing's room to both rails is shown at every corner. doc/crossings.md gives the shortest benches at every crossing of the ranges with every leaf extracted, and doc/mismatch.md the mismatch records. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
-Every row holds in the run above, and four keep less than a quarter of their limit as margin. The output shift from a 100 mV supply step reads 1.31 mV to 1.52 mV against 2 mV, 24 % margin at ss_hot. It failed at 2.93 mV to 3.16 mV once the pseudo-resistor cells were simulated extracted, until pbias and the cancel mirror's gate were decoupled to vdd (doc/failures.md). The supply rejection at 1 kHz keeps 20 % (36.0 dB at fs_hot against 30 dB). The stretch supply row keeps 4.9 % (0.571 uA against 0.6 uA), because the buffer's repair added 59 nA. The feedback capacitor's own row reads 6.74 pF at ss_cold against its 6.9 pF limit, because the kit's MIM corners are 11 % either way inside the row's 15 %. The lowest transimpedance in mismatch is 3.35 MOhm at sf_cold, 34 % above the 2.5 MOhm limit, and the least VSD in the cells' translinear loops is 160 mV at fs_hot against 118 mV. The mismatch samples are drawn device by device, so the added plates changed which values each sample draws: the transimpedance spread reads 0.0293 of its mean at tt, where the run of c06071f read 0.0251.
+Every row holds in the run above, and four keep less than a quarter of their limit as margin. The supply rejection at 1 kHz keeps 22 % (36.5 dB at fs_hot against 30 dB). The transimpedance spread over 30 samples at tt keeps 19 % (0.0325 of the mean against 0.04). The stretch supply row keeps 4.5 % (0.573 uA against 0.6 uA), because the buffer's repair added 59 nA. The feedback capacitor's own row reads 6.74 pF at ss_cold against its 6.9 pF limit, because the kit's MIM corners are 11 % either way inside the row's 15 %. The output shift from a 100 mV supply step reads 1.28 mV to 1.49 mV against 2 mV, 25.5 % margin at ss_hot. It failed at 2.93 mV to 3.16 mV once the pseudo-resistor cells were simulated extracted, until pbias and the cancel mirror's gate were decoupled to vdd (doc/failures.md). The lowest transimpedance in mismatch is 3.37 MOhm at sf_cold, 35 % above the 2.5 MOhm limit, and the least VSD in the cells' translinear loops is 160 mV at fs_hot against 118 mV. The kit's mismatch draws go device by device, so every device added to a leaf changes which values each sample draws: the spread read 0.0251 in the run of c06071f, 0.0293 in the run of bcb1338 and 0.0325 now.
 
 Each drawn block has its own configuration of kind analog, which checks DRC, LVS and extraction and holds one row on that block alone at tt, ss_cold and ff_hot. `signoff/atten.toml` holds the cancellation row (the main output minus the replica output at zero sensor current, referred to the input, at most 15 nA) in 30 samples, whose worst in the same run is 4.92 nA at ss_cold. `signoff/prcell.toml` holds the cell's small-signal resistance at zero bias, 15.6 to 40.6 MOhm, which reads 22.9 to 26.9 MOhm, and `signoff/cf.toml` the feedback capacitance at 10 Hz, 5.1 to 6.9 pF, which reads 5.31 to 6.74 pF. doc/attenuator_layout.md, doc/prcell_layout.md and doc/feedback_capacitor_layout.md describe the three layouts, and the array is pictured below.
 
@@ -96,7 +96,7 @@ These commands serve the project:
 - `make ci-cost` writes `doc/ci_cost.md`, the processor time of every bench run of the last `make test` and of the whole CI run that `.ci/run` recorded in `build/ci_time.txt`.
 - `make crossings`, outside CI, runs the shortest benches once at every crossing of process, supply and temperature from `signoff/crossings.toml`, and writes `doc/crossings.md`. It took 25 minutes and about 11,100 CPU-s on 8 cores at commit ee00e51, with every leaf extracted and none of the 18 crossings within 10 % of a limit.
 
-The Makefile keeps the project's Python packages (pinned in `requirements.txt`) in a virtual environment under `build/venv`, because a distribution's own Python may refuse pip, and the benches' post commands run that environment's Python. `.ci/run` installs make, patch and python3-venv where they are missing, adds numpy to the Python under /opt/eda where signoff's own checks lack it, and calls `make sim` and `make test`. It prints the run's processor time and wall time and records both in `build/ci_time.txt`. The clean-clone CI run of commit bcb1338, with an empty HOME and no other work on the machine, took 9390 CPU-s and 1396 s on 8 cores (doc/ci_cost.md), inside the project's budget of 10,000 CPU-s and 30 minutes.
+The Makefile keeps the project's Python packages (pinned in `requirements.txt`) in a virtual environment under `build/venv`, because a distribution's own Python may refuse pip, and the benches' post commands run that environment's Python. `.ci/run` installs make, patch and python3-venv where they are missing, adds numpy to the Python under /opt/eda where signoff's own checks lack it, and calls `make sim` and `make test`. It prints the run's processor time and wall time and records both in `build/ci_time.txt`. The clean-clone CI run of commit bdef97b, with an empty HOME and no other work on the machine, took 8909 CPU-s and 1334 s on 8 cores (doc/ci_cost.md), inside the project's budget of 10,000 CPU-s and 30 minutes.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 and the sky130A PDK under `PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 

@@ -6,31 +6,38 @@ Every bench prints the processor time of its own simulation as cpu_s (the decks 
 
 | configuration | bench | runs | corners | samples a corner | CPU-s a run | CPU-s in all |
 |---|---|---|---|---|---|---|
-| atten | atten | 90 | 3 | 30 | 1.1 | 98 |
-| prcell | prcell | 3 | 3 |  | 0.7 | 2 |
+| atten | atten | 90 | 3 | 30 | 1.3 | 116 |
+| prcell | prcell | 3 | 3 |  | 1.3 | 4 |
 | cf | cf | 3 | 3 |  | 0.2 | 1 |
-| pyro | ac | 6 | 6 |  | 7.5 | 45 |
-| pyro | capture | 1 | 1 |  | 84.0 | 84 |
-| pyro | cellstep | 6 | 6 |  | 37.4 | 225 |
-| pyro | entry | 6 | 6 |  | 14.3 | 86 |
-| pyro | isolation | 6 | 6 |  | 87.6 | 526 |
-| pyro | model | 6 | 6 |  | 67.8 | 407 |
-| pyro | noise | 6 | 6 |  | 9.5 | 57 |
-| pyro | offset | 90 | 3 | 30 | 8.2 | 738 |
-| pyro | overload | 6 | 6 |  | 35.3 | 212 |
-| pyro | pulse | 6 | 6 |  | 37.7 | 226 |
-| pyro | reference | 6 | 6 |  | 30.1 | 181 |
-| pyro | rejection | 6 | 6 |  | 47.4 | 284 |
-| pyro | sampling | 6 | 6 |  | 220.0 | 1320 |
-| pyro | stability | 6 | 6 |  | 35.9 | 215 |
-| pyro | startup | 6 | 6 |  | 75.9 | 455 |
-| pyro | supply | 1 | 1 |  | 7.5 | 7 |
-| pyro | testmode | 6 | 6 |  | 21.0 | 126 |
-| pyro | thd | 186 | 6 | 30 | 18.3 | 3405 |
-| pyro | model (fault cf_plate_length) | 6 | 6 |  | 60.7 | 364 |
-| pyro | testmode (fault testmux_swapped_gate) | 6 | 6 |  | 17.1 | 103 |
+| cancel | cancel | 90 | 3 | 30 | 0.3 | 26 |
+| buffer | buffer | 3 | 3 |  | 0.3 | 1 |
+| testmux | testmux | 3 | 3 |  | 0.3 | 1 |
+| ota | ota | 3 | 3 |  | 1.1 | 3 |
+| bias | bias | 33 | 3 | 30 | 0.6 | 20 |
+| macro | ac | 1 | 1 |  | 6.5 | 7 |
+| macro | floorplan | 3 | 3 |  | 0.1 | 0 |
+| pyro | ac | 6 | 6 |  | 10.6 | 63 |
+| pyro | capture | 1 | 1 |  | 64.1 | 64 |
+| pyro | cellstep | 6 | 6 |  | 49.6 | 298 |
+| pyro | entry | 6 | 6 |  | 18.3 | 110 |
+| pyro | isolation | 6 | 6 |  | 99.4 | 596 |
+| pyro | model | 6 | 6 |  | 55.4 | 333 |
+| pyro | noise | 6 | 6 |  | 14.1 | 85 |
+| pyro | offset | 90 | 3 | 30 | 8.6 | 777 |
+| pyro | overload | 6 | 6 |  | 38.3 | 230 |
+| pyro | pulse | 6 | 6 |  | 29.4 | 176 |
+| pyro | reference | 6 | 6 |  | 26.5 | 159 |
+| pyro | rejection | 6 | 6 |  | 50.4 | 303 |
+| pyro | sampling | 6 | 6 |  | 204.3 | 1226 |
+| pyro | stability | 6 | 6 |  | 31.2 | 187 |
+| pyro | startup | 6 | 6 |  | 60.2 | 361 |
+| pyro | supply | 1 | 1 |  | 8.0 | 8 |
+| pyro | testmode | 6 | 6 |  | 20.4 | 122 |
+| pyro | thd | 186 | 6 | 30 | 16.7 | 3114 |
+| pyro | ac (fault cf_plate_length) | 6 | 6 |  | 8.1 | 49 |
+| pyro | testmode (fault testmux_swapped_gate) | 6 | 6 |  | 22.9 | 138 |
 
-The bench runs take 9165 CPU-s in all.
-The whole CI run (`make sim` and `make test` under .ci/run) took 9390 CPU-s and 1396 s of wall time on 8 cores.
+The bench runs take 8577 CPU-s in all.
+The whole CI run (`make sim` and `make test` under .ci/run) took 8909 CPU-s and 1334 s of wall time on 8 cores.
 
-Made by `make ci-cost` from `build/signoff/atten` and `build/signoff/prcell` and `build/signoff/cf` and `build/signoff/pyro`.
+Made by `make ci-cost` from `build/signoff/atten` and `build/signoff/prcell` and `build/signoff/cf` and `build/signoff/cancel` and `build/signoff/buffer` and `build/signoff/testmux` and `build/signoff/ota` and `build/signoff/bias` and `build/signoff/macro` and `build/signoff/pyro`.

@@ -53,11 +53,11 @@ The output sits at vcm plus the buffer's VSG, so its quiescent level moves with 
 | level at out (V) | tt | ss_cold | ff_hot | fs_hot | ss_hot | sf_cold |
 |---|---|---|---|---|---|---|
 | quiescent | 0.942 | 1.159 | 0.661 | 0.570 | 0.853 | 1.244 |
-| least, 50 nA sine | 0.729 | 0.961 | 0.430 | 0.339 | 0.628 | 1.050 |
-| greatest, 50 nA sine | 1.149 | 1.351 | 0.885 | 0.794 | 1.071 | 1.424 |
-| room below vdd at the greatest | 0.651 | 0.269 | 1.095 | 1.186 | 0.549 | 0.196 |
+| least, 50 nA sine | 0.729 | 0.960 | 0.430 | 0.339 | 0.628 | 1.050 |
+| greatest, 50 nA sine | 1.149 | 1.351 | 0.884 | 0.794 | 1.071 | 1.424 |
+| room below vdd at the greatest | 0.651 | 0.269 | 1.096 | 1.186 | 0.549 | 0.196 |
 
-Generated from the pulse and thd benches of `build/signoff/pyro` with `signoff/pyro.toml` at commit bcb1338. The quiescent level is the pulse bench's output before its pulses.
+Generated from the pulse and thd benches of `build/signoff/pyro` with `signoff/pyro.toml` at commit bdef97b. The quiescent level is the pulse bench's output before its pulses.
 
 <!-- end of levels -->
 
@@ -70,63 +70,63 @@ The corners are tt, ss_cold (ss, 1.62 V, 0 C, passives high), ff_hot (ff, 1.98 V
 | figure | limit | tt | ss_cold | ff_hot | fs_hot | ss_hot | sf_cold |
 |---|---|---|---|---|---|---|---|
 | transimpedance at 10 Hz (MOhm) | 2.5 to 6.5 | 3.90 | 3.62 | 4.24 | 4.24 | 4.15 | 3.56 |
-| departure over 2 Hz to 50 Hz (dB) | at most 3 | 0.539 | 0.583 | 0.501 | 0.501 | 0.480 | 0.566 |
-| THD at 50 nA peak, 10 Hz (%) | at most 5 | 1.98 | 1.98 | 1.93 | 1.92 | 1.82 | 2.29 |
-| input noise, 2 Hz to 50 Hz (pA rms) | at most 60 | 29.0 | 29.9 | 28.4 | 28.6 | 28.5 | 29.6 |
-| output offset, worst of 30 samples (mV) | at most 60 | 30.8 | 30.6 | 31.7 |  |  |  |
-| test-mode transimpedance against sensor path (%) | at most 3 | 0.000616 | 0.000553 | 0.000731 | 0.000755 | 0.000796 | 0.000534 |
-| supply current with the reference (uA) | at most 1.1 at tt | 0.571 |  |  |  |  |  |
-| model against transistors (%) | at most 5 | 0.483 | 0.525 | 0.326 | 0.339 | 0.163 | 0.861 |
+| departure over 2 Hz to 50 Hz (dB) | at most 3 | 0.539 | 0.583 | 0.500 | 0.500 | 0.480 | 0.566 |
+| THD at 50 nA peak, 10 Hz (%) | at most 5 | 1.99 | 1.98 | 1.93 | 1.92 | 1.82 | 2.30 |
+| input noise, 2 Hz to 50 Hz (pA rms) | at most 60 | 27.7 | 28.4 | 27.1 | 27.3 | 27.2 | 28.1 |
+| output offset, worst of 30 samples (mV) | at most 60 | 27.8 | 27.4 | 28.8 |  |  |  |
+| test-mode transimpedance against sensor path (%) | at most 3 | 0.000616 | 0.000553 | 0.000731 | 0.000732 | 0.000772 | 0.000534 |
+| supply current with the reference (uA) | at most 1.1 at tt | 0.573 |  |  |  |  |  |
+| model against transistors (%) | at most 5 | 0.371 | 0.525 | 0.326 | 0.339 | 0.163 | 0.860 |
 | 2 nA pulse, peak output over peak current (MOhm) | 3.4 to 4.6 at tt | 3.90 |  |  |  |  |  |
 | 50 nA pulse, peak output over peak current (MOhm) | 2.5 to 6.5 | 4.14 | 3.84 | 4.47 | 4.47 | 4.36 | 3.59 |
-| phase margin at unity feedback (deg) | at least 45 | 70.6 | 76.8 | 63.0 | 62.6 | 61.5 | 77.7 |
-| phase margin of the transimpedance loop (deg) | at least 45 | 74.0 | 79.6 | 67.0 | 66.8 | 65.7 | 80.6 |
-| start-up to within 10 mV, worst of five starts (ms) | at most 50 | 13.4 | 18.0 | 12.8 | 12.2 | 14.4 | 19.0 |
-| overload recovery, 20 ms after 200 nA (mV) | at most 20 (stretch) | 0.00101 | 0.00108 | 0.482 | 0.436 | 0.000535 | 0.00117 |
-| supply current with the reference (uA) | at most 0.6 at tt (stretch) | 0.571 |  |  |  |  |  |
-| least input level in a -200 nA overload (V) | at least -0.1 | -0.0254 | -0.0223 | -0.0295 | -0.0268 | -0.0297 | -0.0249 |
-| transimpedance in 30 mismatch samples (MOhm) | 2.5 to 6.5 | 3.69 to 4.19 | 3.41 to 3.92 | 4.03 to 4.51 | 4.03 to 4.51 | 3.94 to 4.41 | 3.35 to 3.85 |
-| transimpedance spread, sigma over mean | at most 0.04 at tt | 0.0293 |  |  |  |  |  |
-| THD in 30 mismatch samples, worst (%) | at most 5 | 3.08 | 3.17 | 3.04 | 2.99 | 2.80 | 3.25 |
-| least VSD in the cells' translinear loops (mV) | at least 118 | 188 | 179 | 202 | 160 | 224 | 173 |
-| step overshoot of the cells' drain-shift loop (%) | at most 20 | 3.67 | 1.73 | 7.09 | 3.69 | 6.02 | 1.44 |
-| output shift from a 50 nA sensor pulse in test mode (mV) | at most 2 | 3.41e-5 | 3.40e-5 | 9.83e-5 | 4.88e-5 | 5.52e-5 | 3.14e-5 |
+| phase margin at unity feedback (deg) | at least 45 | 70.0 | 76.2 | 62.4 | 62.1 | 60.9 | 77.1 |
+| phase margin of the transimpedance loop (deg) | at least 45 | 73.3 | 79.0 | 66.4 | 66.2 | 65.0 | 79.9 |
+| start-up to within 10 mV, worst of five starts (ms) | at most 50 | 16.6 | 17.8 | 14.3 | 13.9 | 15.0 | 17.3 |
+| overload recovery, 20 ms after 200 nA (mV) | at most 20 (stretch) | 0.00107 | 0.00102 | 0.487 | 0.440 | 0.000542 | 0.00120 |
+| supply current with the reference (uA) | at most 0.6 at tt (stretch) | 0.573 |  |  |  |  |  |
+| least input level in a -200 nA overload (V) | at least -0.1 | -0.0249 | -0.0224 | -0.0293 | -0.0263 | -0.0293 | -0.0247 |
+| transimpedance in 30 mismatch samples (MOhm) | 2.5 to 6.5 | 3.70 to 4.21 | 3.43 to 3.94 | 4.05 to 4.54 | 4.05 to 4.53 | 3.96 to 4.43 | 3.37 to 3.87 |
+| transimpedance spread, sigma over mean | at most 0.04 at tt | 0.0325 |  |  |  |  |  |
+| THD in 30 mismatch samples, worst (%) | at most 5 | 2.97 | 3.05 | 2.93 | 2.89 | 2.70 | 3.34 |
+| least VSD in the cells' translinear loops (mV) | at least 118 | 188 | 179 | 202 | 160 | 223 | 173 |
+| step overshoot of the cells' drain-shift loop (%) | at most 20 | 3.67 | 1.73 | 7.10 | 3.69 | 6.02 | 1.44 |
+| output shift from a 50 nA sensor pulse in test mode (mV) | at most 2 | 3.20e-5 | 3.39e-5 | 9.29e-5 | 3.70e-5 | 5.93e-5 | 3.55e-5 |
 | sensor pad, least level through test mode (V) | at least -0.1 | -0.000785 | -0.000853 | -0.000792 | -0.000872 | -0.00113 | -0.000761 |
 | sensor pad, greatest level above vdd (V) | at most 0.1 | -1.37 | -1.15 | -1.62 | -1.57 | -1.22 | -1.20 |
-| output 20 ms after the return from test mode (mV) | at most 20 | 1.50 | 1.39 | 2.10 | 2.06 | 1.59 | 1.36 |
-| output shift from a 100 mV supply step in 1 us (mV) | at most 2 | 1.36 | 1.35 | 1.45 | 1.51 | 1.52 | 1.31 |
-| supply rejection at 10 Hz (dB) | at least 40 | 55.6 | 53.3 | 56.5 | 56.7 | 55.1 | 52.2 |
-| supply rejection at 1 kHz (dB) | at least 30 | 38.4 | 40.4 | 36.1 | 36.0 | 36.3 | 39.9 |
-| settling into test mode, to within 2 mV (ms) | at most 20 | 0.341 | 0.361 | 0.345 | 0.515 | 0.356 | 0.255 |
-| 10 pF sampled at 1 kS/s, gain against static load (%) | at most 1 | 0.0161 | 0.0280 | 0.215 | 0.193 | 0.0241 | 0.251 |
-| 10 pF sampled at 1 kS/s, THD of the held samples (%) | at most 5 | 1.97 | 1.97 | 1.88 | 1.90 | 1.81 | 2.47 |
+| output 20 ms after the return from test mode (mV) | at most 20 | 1.50 | 1.39 | 2.10 | 2.06 | 1.59 | 1.37 |
+| output shift from a 100 mV supply step in 1 us (mV) | at most 2 | 1.37 | 1.29 | 1.45 | 1.48 | 1.49 | 1.28 |
+| supply rejection at 10 Hz (dB) | at least 40 | 55.5 | 53.3 | 56.2 | 56.3 | 54.9 | 52.2 |
+| supply rejection at 1 kHz (dB) | at least 30 | 39.0 | 41.0 | 36.6 | 36.5 | 36.8 | 40.5 |
+| settling into test mode, to within 2 mV (ms) | at most 20 | 0.341 | 0.362 | 0.345 | 0.515 | 0.410 | 0.260 |
+| 10 pF sampled at 1 kS/s, gain against static load (%) | at most 1 | 0.0163 | 0.0292 | 0.210 | 0.202 | 0.0264 | 0.269 |
+| 10 pF sampled at 1 kS/s, THD of the held samples (%) | at most 5 | 1.98 | 1.98 | 1.89 | 1.89 | 1.81 | 2.49 |
 | output resistance at 10 Hz (MOhm) | at most 1 | 0.535 | 0.508 | 0.575 | 0.578 | 0.581 | 0.504 |
 | transimpedance at 10 Hz with iref at 90 nA (MOhm) | 2.5 to 6.5 | 4.33 | 4.02 | 4.70 | 4.68 | 4.60 | 3.96 |
 | transimpedance at 10 Hz with iref at 110 nA (MOhm) | 2.5 to 6.5 | 3.55 | 3.29 | 3.87 | 3.87 | 3.77 | 3.23 |
 | model: transimpedance at 10 Hz (MOhm) | 2.5 to 6.5 | 3.91 | 3.64 | 4.25 | 4.25 | 4.15 | 3.59 |
-| model: upper 3 dB edge (Hz) | at least 50 | 136 | 130 | 141 | 141 | 145 | 132 |
+| model: upper 3 dB edge (Hz) | at least 50 | 136 | 130 | 142 | 142 | 145 | 132 |
 | model: THD at 50 nA peak, 10 Hz (%) | at most 5 | 1.81 | 1.84 | 1.61 | 1.60 | 1.57 | 1.25 |
-| model: input noise, 2 Hz to 50 Hz (pA rms) | at most 60 | 28.7 | 29.5 | 28.2 | 28.4 | 28.2 | 29.2 |
-| tester procedure's 10 Hz gain against .ac (%) | at most 2 at tt | 0.494 |  |  |  |  |  |
+| model: input noise, 2 Hz to 50 Hz (pA rms) | at most 60 | 27.3 | 27.8 | 26.8 | 27.0 | 26.9 | 27.6 |
+| tester procedure's 10 Hz gain against .ac (%) | at most 2 at tt | 0.495 |  |  |  |  |  |
 
-Generated from `build/signoff/pyro/spec/values.csv` with `signoff/pyro.toml` at commit bcb1338. The figures are simulated on the transistor netlists (schematic blocks, extracted attenuator array, pseudo-resistor cells and feedback capacitor).
+Generated from `build/signoff/pyro/spec/values.csv` with `signoff/pyro.toml` at commit bdef97b. The figures are simulated on the transistor netlists (the extracted layout of every leaf).
 
 <!-- end of results -->
 
-Over the six corners of the same run, the model's 10 Hz transimpedance lies within 0.86 % of the transistors', its upper band edge within 1.3 % of the channel's .ac (`f_high_ac_hz` of the model bench), and its noise 0.7 to 1.4 % under the channel's .noise. Its THD is 7 to 17 % under the thd bench's at five corners and 45 % under at sf_cold, because the tanh law fitted near rest misses part of the chain's curvature at full scale (doc/failures.md).
+Over the six corners of the same run, the model's 10 Hz transimpedance lies within 0.86 % of the transistors', its upper band edge within 1.3 % of the channel's .ac (`f_high_ac_hz` of the model bench), and its noise 1.2 to 1.8 % under the channel's .noise. Its THD is 7 to 17 % under the thd bench's at five corners and 46 % under at sf_cold, because the tanh law fitted near rest misses part of the chain's curvature at full scale (doc/failures.md).
 
-Four rows of the run keep less than a quarter of their limit as margin:
+Four rows of the run keep less than a quarter of their limit as margin, and the supply step keeps 25.5 % (1.49 mV at ss_hot against 2 mV):
 
-- the output shift from a 100 mV supply step, 1.52 mV at ss_hot, 24 % under 2 mV;
-- the supply rejection at 1 kHz, 36.0 dB at fs_hot, 20 % above 30 dB;
-- the stretch supply current, 0.571 uA at tt, 4.9 % under 0.6 uA, since the buffer's repair added 59 nA;
+- the supply rejection at 1 kHz, 36.5 dB at fs_hot, 22 % above 30 dB;
+- the transimpedance spread over 30 samples at tt, 0.0325 of the mean, 19 % under 0.04;
+- the stretch supply current, 0.573 uA at tt, 4.5 % under 0.6 uA, since the buffer's repair added 59 nA;
 - the feedback capacitor's own row (signoff/cf.toml), 6.74 pF at ss_cold, 2.3 % under 6.9 pF, since the kit's MIM corners are 11 % either way.
 
 `signoff/pending` lists what is still open.
 
 ## Output drive
 
-The buffer is four equal slices, each an lvt follower with its body on out and one 20 nA source unit. Its output resistance at 10 Hz is 0.50 MOhm to 0.58 MOhm over the corners (the row above). A sampling ADC that tracks out with 10 pF for 100 us of every millisecond and resets its capacitor to vdd/2 between samples holds samples whose gain lies within 0.25 % of a static 10 pF load, and whose THD is at most 2.47 %, at every corner (sampling bench of the run above). The sampled load that this covers is C times f of 10 nF/s with a track time of 10 us a pF. The output settles to a kick from the reset level with a time constant of about 6 us into 10 pF, after a slew at 8 V/ms when out lies above the reset level. Loads beyond that case have not been simulated.
+The buffer is four equal slices, each an lvt follower with its body on out and one 20 nA source unit. Its output resistance at 10 Hz is 0.50 MOhm to 0.58 MOhm over the corners (the row above). A sampling ADC that tracks out with 10 pF for 100 us of every millisecond and resets its capacitor to vdd/2 between samples holds samples whose gain lies within 0.27 % of a static 10 pF load, and whose THD is at most 2.49 %, at every corner (sampling bench of the run above). The sampled load that this covers is C times f of 10 nF/s with a track time of 10 us a pF. The output settles to a kick from the reset level with a time constant of about 6 us into 10 pF, after a slew at 8 V/ms when out lies above the reset level. Loads beyond that case have not been simulated.
 
 ## Test mode
 
@@ -134,9 +134,9 @@ Raising test switches ain from the sensor to tin and parks the sensor pad at vss
 
 ## Supply and reference
 
-A 100 mV supply step in 1 us moves the output by at most 1.52 mV, about a 0.38 nA sensor pulse, and the supply rejection is at least 52.2 dB at 10 Hz and 36.0 dB at 1 kHz over the corners (rejection bench of the run above, with the bench reference on the same supply). pbias and the cancel mirror's gate are decoupled to vdd by MIM plates, so that the bias lines follow a step of the supply. The supply current is 0.571 uA at tt and 0.553 uA to 0.592 uA at the other five corners (`signoff sim signoff/pyro.toml supply --corner ss_cold,ff_hot,fs_hot,ss_hot,sf_cold --samples 0`).
+A 100 mV supply step in 1 us moves the output by at most 1.49 mV, about a 0.37 nA sensor pulse, and the supply rejection is at least 52.2 dB at 10 Hz and 36.5 dB at 1 kHz over the corners (rejection bench of the run above, with the bench reference on the same supply). pbias and the cancel mirror's gate are decoupled to vdd by MIM plates, so that the bias lines follow a step of the supply. The supply current is 0.573 uA at tt and 0.564 uA to 0.586 uA at the other five corners at commit bdef97b (`signoff sim signoff/pyro.toml supply --corner ss_cold,ff_hot,fs_hot,ss_hot,sf_cold --samples 0`).
 
-Every current of the chain follows iref, so the transimpedance goes as iref to the power -0.95 (fs_hot) to -1.00 (ss_cold), from the reference bench's runs at 90 nA and 110 nA in the run above. Scaled by that law, the mismatch samples of the run (3.35 MOhm to 4.51 MOhm) stay inside 2.5 MOhm to 6.5 MOhm for a reference from about 68 nA to 134 nA. We give the reference a tolerance of 10 %, which keeps the lowest mismatch sample at about 3.05 MOhm and the highest at about 5.0 MOhm.
+Every current of the chain follows iref, so the transimpedance goes as iref to the power -0.95 (fs_hot) to -1.00 (ss_cold), from the reference bench's runs at 90 nA and 110 nA in the run above. Scaled by that law, the mismatch samples of the run (3.37 MOhm to 4.54 MOhm) stay inside 2.5 MOhm to 6.5 MOhm for a reference from about 68 nA to 135 nA. We give the reference a tolerance of 10 %, which keeps the lowest mismatch sample at about 3.06 MOhm and the highest at about 5.0 MOhm.
 
 ## Curves
 

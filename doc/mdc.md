@@ -12,12 +12,12 @@ The minimum detectable current is the smallest peak of the sensor's double-expon
 
 | corner | minimum detectable peak (pA) | closed form (pA) | statistic sigma (uV) | threshold (uV) | detected | statistic per nA (uV) |
 |---|---|---|---|---|---|---|
-| tt | 150 | 148 | 116.7 | 361 | 18 of 19 | 3454 |
-| ff_hot | 146 | 144 | 124.3 | 384 | 18 of 19 | 3763 |
-| fs_hot | 148 | 146 | 125.3 | 387 | 18 of 19 | 3762 |
-| sf_cold | 153 | 150 | 108.9 | 336 | 18 of 19 | 3163 |
-| ss_cold | 154 | 152 | 111.4 | 344 | 18 of 19 | 3202 |
-| ss_hot | 146 | 145 | 121.7 | 376 | 18 of 19 | 3678 |
+| tt | 142 | 140 | 110.7 | 342 | 18 of 19 | 3455 |
+| ff_hot | 139 | 137 | 117.9 | 364 | 18 of 19 | 3763 |
+| fs_hot | 140 | 138 | 118.8 | 367 | 18 of 19 | 3761 |
+| sf_cold | 144 | 142 | 102.7 | 317 | 18 of 19 | 3164 |
+| ss_cold | 146 | 143 | 105.1 | 325 | 18 of 19 | 3203 |
+| ss_hot | 139 | 137 | 115.6 | 357 | 18 of 19 | 3678 |
 
 The closed form is the figure that a Gaussian statistic gives, (3.09 + 1.28) sigma over the statistic per ampere, where 1.28 is the 90 % point of the detection. The search differs from it by the scatter of the few pulses in one train.
 
