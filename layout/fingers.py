@@ -126,7 +126,8 @@ class Cell:
 
     def __init__(self, name):
         self.draw = Drawing(name)
-        self.buses = collections.defaultdict(list)  # (y, net, tag) -> x of every connection
+        # x of every connection, by (y, net, tag) for group() and by (y, net) for the row pieces
+        self.buses = collections.defaultdict(list)
         self.taps = []                              # (net, y, x0, x1) of the row scripts' tap buses
 
     def box(self, layer, x0, y0, x1, y1):

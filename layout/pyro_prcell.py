@@ -79,10 +79,10 @@ RAILS = ["vdd", "vss", "pbias", "nbias"]
 PORTS = ["vdd", "vss", "a", "b", "pbias", "nbias"]
 RAIL_HALF = 0.2
 TRUNK_HALF = 0.15
-# pbias carries every cell's sources from the bias block. Its rail runs on met3 over a wider vdd rail, and
-# only a short met2 island at x = 3.0 drops it to its bus, so that it faces vdd rather than the substrate,
-# nbias and the loop nodes: a supply step then moves pbias with vdd at once, where the extracted met2 rail's
-# 18.5 fF a cell to other nets made it lag and push the sources' current into all eight cells.
+# pbias must follow vdd through a supply step, so every fF from it to a net that does not is kept small. Its
+# rail runs on met3 over a wider vdd rail, and only a short met2 island at x = 3.0 drops it to its bus, which
+# took its coupling to nbias from 4.1 fF to 0.58 fF. Its 10.6 fF to the substrate stayed, and the bias
+# block's plates to vdd carry the rest of the repair.
 VDD_RAIL_HALF = 0.4
 PBIAS_RAIL_HALF = 0.15
 PBIAS_WELL_OVERHANG = 0.2  # vdd well beyond the pbias bus of the source row, so that its bus faces vdd
