@@ -308,6 +308,12 @@ the repairs of R3-1 to R3-3 changed the cell, the bias lines and the test mux.
        reference). The readout bench compares out - vrep with the modulator sampling against the
        operating point with the clock stopped.
      - readout bench of signoff/dsm_readout.toml, row modulator_load (outside CI).
+   * - R6-1
+     - The documents gave the leaves' supply-step shift as the macro's, whose vcm track runs beside
+       pbias, and entry figures without their 2 pF tin load.
+     - M
+     - Datasheet and README state both conditions.
+     - No bench runs the macro's supply step.
 
 Drawn cell and feedback capacitor
 ---------------------------------

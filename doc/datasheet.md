@@ -32,7 +32,7 @@ pyro_channel is delivered as build/gds/pyro_channel.gds with its abstract build/
 | vss | right | met3 | 74.96 to 75.96 |
 | iref | right | met3 | 84.46 to 84.96 |
 
-`signoff run signoff/macro.toml` judges the macro as one cell (DRC, LVS of the whole channel, extraction and LEF). The extraction puts 127.8 fF of wiring on sum, against a budget of 0.3 pF. The figures in this datasheet come from the extracted leaves. The 31 fF that the wiring between leaves adds to sum is in no bench but the macro's transimpedance at tt, which reads 3.90 MOhm.
+`signoff run signoff/macro.toml` judges the macro as one cell (DRC, LVS of the whole channel, extraction and LEF). The extraction puts 127.8 fF of wiring on sum, against a budget of 0.3 pF. The figures in this datasheet come from the channel assembled from its extracted leaves, without the wiring between them. That wiring adds 31 fF to sum, 15 fF to ota_out and 75 fF to ain, and it couples vcm to pbias, because the vcm track runs beside pbias, which follows vdd. The only bench that simulates it is the macro's transimpedance at tt, which reads 3.90 MOhm.
 
 ## Operating conditions
 
@@ -43,6 +43,7 @@ pyro_channel is delivered as build/gds/pyro_channel.gds with its abstract build/
 | reference current | 100 nA within 10 % into iref (the benches give the source 1 GOhm of output resistance) |
 | sensor | PVDF film of 100 pF, pulses of 2 nA to 50 nA peak of either sign, 200 nA in overload |
 | load | 10 pF static, or 10 pF sampled at 1 kS/s with a track time of 100 us (Output drive) |
+| tester pin | 2 pF on tin for the figures of entering test mode (Test mode) |
 
 ## Output levels
 
@@ -115,7 +116,7 @@ Generated from `build/signoff/pyro/spec/values.csv` with `signoff/pyro.toml` at 
 
 Over the six corners of the same run, the model's 10 Hz transimpedance lies within 0.86 % of the transistors', its upper band edge within 1.3 % of the channel's .ac (`f_high_ac_hz` of the model bench), and its noise 1.2 to 1.8 % under the channel's .noise. Its THD is 7 to 17 % under the thd bench's at five corners and 46 % under at sf_cold, because the tanh law fitted near rest misses part of the chain's curvature at full scale (doc/failures.md).
 
-Four rows of the run keep less than a quarter of their limit as margin, and the supply step keeps 25.5 % (1.49 mV at ss_hot against 2 mV):
+Four rows of the run keep less than a quarter of their limit as margin, and the supply step keeps 25.5 % (1.49 mV at ss_hot against 2 mV) on the channel assembled from extracted leaves, not on the delivered macro (Supply and reference):
 
 - the supply rejection at 1 kHz, 36.5 dB at fs_hot, 22 % above 30 dB;
 - the transimpedance spread over 30 samples at tt, 0.0325 of the mean, 19 % under 0.04;
@@ -130,11 +131,11 @@ The buffer is four equal slices, each an lvt follower with its body on out and o
 
 ## Test mode
 
-Raising test switches ain from the sensor to tin and parks the sensor pad at vss. The tester's pad joins ain with a dip of 2.3 mV to 3.0 mV at out (records of `signoff sim signoff/pyro.toml entry --corner tt,ss_cold,ff_hot,fs_hot,ss_hot,sf_cold --samples 0`), and the output is within 2 mV of its test-mode level 0.52 ms after the edge at every corner (settling into test mode, in the table). A tester that waits 1 ms after raising test before it starts a capture has twice that time in hand. On the return to normal mode the film recharges to ain's level, and the output is within 2.1 mV of its quiescent level 20 ms later (isolation bench of the run above).
+Raising test switches ain from the sensor to tin and parks the sensor pad at vss. With 2 pF on tin, the tester's pad joins ain with a dip of 2.3 mV to 3.0 mV at out (records of `signoff sim signoff/pyro.toml entry --corner tt,ss_cold,ff_hot,fs_hot,ss_hot,sf_cold --samples 0`), and the output is within 2 mV of its test-mode level 0.52 ms after the edge at every corner (settling into test mode, in the table). In normal mode tin is parked at vss, so when test rises the input bias must recharge every capacitance on tin up to ain's level. More capacitance on tin deepens the dip and lengthens the settling, and a production tester's force pin with its relay, cable and probe commonly has far more than 2 pF. A tester can start a capture 1 ms after raising test only if its pin adds about 2 pF, and the benches give no settling time for a larger pin. On the return to normal mode the film recharges to ain's level, and the output is within 2.1 mV of its quiescent level 20 ms later (isolation bench of the run above).
 
 ## Supply and reference
 
-A 100 mV supply step in 1 us moves the output by at most 1.49 mV, about a 0.37 nA sensor pulse, and the supply rejection is at least 52.2 dB at 10 Hz and 36.5 dB at 1 kHz over the corners (rejection bench of the run above, with the bench reference on the same supply). pbias and the cancel mirror's gate are decoupled to vdd by MIM plates, so that the bias lines follow a step of the supply. The supply current is 0.573 uA at tt and 0.564 uA to 0.586 uA at the other five corners at commit bdef97b (`signoff sim signoff/pyro.toml supply --corner ss_cold,ff_hot,fs_hot,ss_hot,sf_cold --samples 0`).
+On the channel assembled from its extracted leaves, a 100 mV supply step in 1 us moves the output by 1.28 mV to 1.49 mV over the corners, as a sensor pulse of up to about 0.37 nA would, and the supply rejection is at least 52.2 dB at 10 Hz and 36.5 dB at 1 kHz (rejection bench of the run above, with the bench reference on the same supply). On the delivered macro the wiring between the leaves couples vcm to pbias (Hard macro) and increases the shift, and the project's benches do not run the supply step on the macro. pbias and the cancel mirror's gate are decoupled to vdd by MIM plates, so that the bias lines follow a step of the supply. The supply current is 0.573 uA at tt and 0.564 uA to 0.586 uA at the other five corners at commit bdef97b (`signoff sim signoff/pyro.toml supply --corner ss_cold,ff_hot,fs_hot,ss_hot,sf_cold --samples 0`).
 
 Every current of the chain follows iref, so the transimpedance goes as iref to the power -0.95 (fs_hot) to -1.00 (ss_cold), from the reference bench's runs at 90 nA and 110 nA in the run above. Scaled by that law, the mismatch samples of the run (3.37 MOhm to 4.54 MOhm) stay inside 2.5 MOhm to 6.5 MOhm for a reference from about 68 nA to 135 nA. We give the reference a tolerance of 10 %, which keeps the lowest mismatch sample at about 3.06 MOhm and the highest at about 5.0 MOhm.
 
